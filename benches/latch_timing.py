@@ -157,7 +157,7 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/tansy.toml")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--steps", type=int, default=STEPS)
-    parser.add_argument("--out", default="docs/runs/latch_timing.md")
+    parser.add_argument("--out", default="doc/runs/latch_timing.md")
     args = parser.parse_args(argv)
     corners = [c for c in args.corners.split(",") if c]
     with ThreadPoolExecutor(max_workers=2) as pool:

@@ -12,7 +12,7 @@ import placement  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SVH = ROOT / "rtl" / "q2_map.svh"
-RECORD = ROOT / "docs" / "runs" / "q2_order.txt"
+RECORD = ROOT / "doc" / "runs" / "q2_order.txt"
 
 SWITCHED = 15
 SEED = 20240613

@@ -37,7 +37,7 @@ First review
      - latch_drv is master-slave (master transparent while CLK is high), so the switches move
        on the CLK fall and the hold margin is half a period.
      - ``make latch-timing``: setup and hold of latch_drv at ss_hot and ff_cold, with clk_drv
-       loaded by 30 latches, recorded in ``docs/runs/latch_timing.md``.
+       loaded by 30 latches, recorded in ``doc/runs/latch_timing.md``.
    * - R3
      - The SFDR budget was read from the sampled record rather than the continuous
        zero-order-hold output; a -62 dBc circuit spur could fail the 54 dBc row.
@@ -88,26 +88,26 @@ First review
      - high
      - latch_drv and clk_drv sized for that case.
      - Crossing run of the latch bench at ss, -40 C, VDD 1.08 V, VDDA 3.6 V, recorded in
-       ``docs/runs/latch_timing.md``.
+       ``doc/runs/latch_timing.md``.
    * - R11
      - Bias headroom at MOS and resistor corners: DREF below V_ov + 0.2 V.
      - high
      - V_ov of the unit 0.6 to 0.8 V, R chosen to centre DREF between its floor and the cascode's
        V_DS floor.
      - ``benches/blk_current.sp`` at every corner and at the MOS by rppd crossings, recorded in
-       ``docs/runs/current_path.md``.
+       ``doc/runs/current_path.md``.
    * - R12
      - VDDA before VDD turns the DAC on.
      - high
      - The bias clamp is on by default (gate pulled up from VDDA) and released only by EN and VDD
        together.
      - ``benches/blk_current.sp`` prints the output current with EN low and with VDD absent,
-       recorded in ``docs/runs/current_path.md``; a VDDA ramp with VDD at 0 is not yet run.
+       recorded in ``doc/runs/current_path.md``; a VDDA ramp with VDD at 0 is not yet run.
    * - R13
      - The CI budget had no margin.
      - high
      - Measure T at tt first; ``minutes`` on long benches; one code a period for dnl.
-     - Wall times in ``docs/runs/wall_times.md``.
+     - Wall times in ``doc/runs/wall_times.md``.
 
 Second review
 -------------

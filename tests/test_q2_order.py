@@ -28,7 +28,7 @@ def test_search_is_repeatable(found):
 def test_generated_files_match_the_script(found):
     order, stats = found
     assert (ROOT / "rtl" / "q2_map.svh").read_text() == q2_order.render_svh(order)
-    assert (ROOT / "docs" / "runs" / "q2_order.txt").read_text() == q2_order.render_record(order, stats)
+    assert (ROOT / "doc" / "runs" / "q2_order.txt").read_text() == q2_order.render_record(order, stats)
 
 
 def test_svh_first_line_names_the_generator():

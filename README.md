@@ -51,9 +51,9 @@ samples now run without it, because its operating point failed on some mismatch 
 (c) `signoff sim` at tt on 2026-12-22; (d) the dnl runs of the clean-clone run had not finished when this table was written (each takes more than 48 minutes of one core without KLU). Every figure is from the schematic (transistors with
 estimated wire loads); none is from an extracted layout.
 
-![Spectrum of the fs/10 tone at tt](docs/plots/sfdr_tt.png)
+![Spectrum of the fs/10 tone at tt](doc/plots/sfdr_tt.png)
 
-The spectrum and the transfer plot (`docs/plots/`, drawn by `docs/plots/make_plots.py`) come
+The spectrum and the transfer plot (`doc/plots/`, drawn by `doc/plots/make_plots.py`) come
 from run (b) and from the convert bench of 2026-12-22 at tt.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; the project ends
@@ -70,11 +70,11 @@ of the specification (read `signoff help`). `.ci/run` installs the Python packag
 |---|---|
 | `make` | builds the gm/ID tables, the logic and the stimulus records, then runs the whole DAC at tt bench by bench and prints the results table |
 | `make test` | unit tests of the measurements, stimuli and Q2 order, the logic smoke test, then `signoff run signoff/tansy.toml` whole |
-| `make latch-timing` | setup and hold of latch_drv at ss_hot and ff_cold, written to `docs/runs/latch_timing.md` |
+| `make latch-timing` | setup and hold of latch_drv at ss_hot and ff_cold, written to `doc/runs/latch_timing.md` |
 | `make blocks` | the block benches of the current path at the four corners |
 
 `CORNER=ss_hot make` runs the table at another corner. A whole-DAC bench at one corner takes 3 to
-55 minutes of one core (dnl is the longest); the wall times are in `docs/runs/wall_times.md`.
+55 minutes of one core (dnl is the longest); the wall times are in `doc/runs/wall_times.md`.
 
 ## Layout of the project
 
@@ -87,4 +87,4 @@ of the specification (read `signoff help`). `.ci/run` installs the Python packag
 | `meas/` | the measurements the benches' post scripts run |
 | `tests/` | unit tests, the Icarus smoke bench, planted faults |
 | `signoff/` | the configuration, the copy of the locked limits, and `pending` |
-| `doc/`, `docs/` | the design review table, the datasheet, design failures and recorded runs |
+| `doc/` | the design review table, the datasheet, design failures and recorded runs |

@@ -61,7 +61,7 @@ estimated wire loads); none is from an extracted layout.
 Power from both supplies with the full-scale tone near fs/10 was 17.7 mW at ss_hot, 17.6 mW at
 ss_cold and 23.0 mW at ff_cold (runs (a)); the logic's own power is not yet estimated, because it
 runs in d_cosim and draws no simulated current. The block benches' figures (bias, current path and
-latch timing) are in `docs/runs/`.
+latch timing) are in `doc/runs/`.
 
 ![Transfer of the convert record at tt](plots/convert_tt.png)
 
@@ -87,4 +87,4 @@ Converter" (Yuan, Ni, Shi, Dai; sections II and IV) with these changes:
 - 20 mA full scale becomes 4 mA.
 - The Q2 placement is kept: four units of every source in each quadrant at mirrored positions.
   The switching order of the 15 MSB sources was chosen by a fixed-seed search against linear
-  gradients at every angle and a quadratic bowl (`docs/runs/q2_order.txt`).
+  gradients at every angle and a quadratic bowl (`doc/runs/q2_order.txt`).
