@@ -10,7 +10,7 @@ BENCHES_TT := convert glitch sfdr startup dnl settle
 all: build table
 
 # build from source
-build: tables logic stimuli
+build: tables logic stimuli gds
 
 tables: build/tables/.done
 
@@ -46,3 +46,4 @@ LATCH_CONFIG := benches/blocks.toml
 
 include rtl/rtl.mk
 include benches/latch.mk
+include layout/layout.mk
