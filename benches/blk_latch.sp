@@ -71,21 +71,27 @@ RHR3 hrs3 hr3 50
 VHR4 hrs4 0 PWL(0 {vdd} 10.5n {vdd} 10.6n 0 {12.0n+hdr4} 0 {12.1n+hdr4} {vdd})
 RHR4 hrs4 hr4 50
 
-* clock driver and its lines; 30 fF a line is an estimated wire load
+* clock driver and its lines
+* Each line runs past 30 latches at about 20 um a cell: 600 um of metal at 0.2 fF/um.
 XCD clk ck ckb vddc vddac 0 clk_drv
-CWCK ck 0 30f
-CWCKB ckb 0 30f
+CWCK ck 0 120f
+CWCKB ckb 0 120f
 
-* switch pairs: MSB W 10u L 0.45u, LSB 1/16; drains at VDDA, sources on a sink
+* switch pairs as in steer_msb and steer_lsb, each gate line with 5 fF of estimated wire;
+* drains at VDDA, sources on a sink
 .subckt swmsb gp gn vd vbn vss
-XMP vd gp src vss sg13_hv_nmos w=10u l=0.45u ng=2
-XMN vd gn src vss sg13_hv_nmos w=10u l=0.45u ng=2
+XMP vd gp src vss sg13_hv_nmos w=12u l=0.45u ng=2
+XMN vd gn src vss sg13_hv_nmos w=12u l=0.45u ng=2
 XMS src vbn vss vss sg13_hv_nmos w=10u l=1u ng=2
+CWP gp vss 5f
+CWN gn vss 5f
 .ends swmsb
 .subckt swlsb gp gn vd vbn vss
-XMP vd gp src vss sg13_hv_nmos w=0.625u l=0.45u ng=1
-XMN vd gn src vss sg13_hv_nmos w=0.625u l=0.45u ng=1
+XMP vd gp src vss sg13_hv_nmos w=0.75u l=0.45u ng=1
+XMN vd gn src vss sg13_hv_nmos w=0.75u l=0.45u ng=1
 XMS src vbn vss vss sg13_hv_nmos w=0.625u l=1u ng=1
+CWP gp vss 5f
+CWN gn vss 5f
 .ends swlsb
 
 * latches 1-15 MSB, 16-30 LSB; 1 and 16 measured, 2-13 and 17-20 the timing probes
@@ -212,7 +218,9 @@ let skew_first_last_ps = max(abs(tcr15_2 - tcr2), abs(tcr15_3 - tcr3))*1e12
 let skew_msb_lsb_up_ps = (tcr16_2 - tcr2)*1e12
 let skew_msb_lsb_down_ps = (tcr16_3 - tcr3)*1e12
 let skew_msb_lsb_ps = max(abs(skew_msb_lsb_up_ps), abs(skew_msb_lsb_down_ps))
+meas tran vcr16_3 find v(gp16) when v(gp16)=v(gn16) cross=1 td=16n
 let cross_lsb_pct = (vcr16_2 - g16_lo)/sw16*100
+let cross_lsb_down_pct = (vcr16_3 - g16_lo)/sw16*100
 
 * clock lines at the CLK fall and the next rise
 meas tran tckf when v(ck)=$&vah fall=1 td=11.5n
@@ -247,6 +255,7 @@ echo "delay_down_ps = $&delay_down_ps"
 echo "cross_up_pct = $&cross_up_pct"
 echo "cross_down_pct = $&cross_down_pct"
 echo "cross_lsb_pct = $&cross_lsb_pct"
+echo "cross_lsb_down_pct = $&cross_lsb_down_pct"
 echo "gp_rise_ps = $&gp_rise_ps"
 echo "gp_fall_ps = $&gp_fall_ps"
 echo "gn_rise_ps = $&gn_rise_ps"

@@ -1,9 +1,10 @@
-# Latch timing: setup and hold of latch_drv behind clk_drv at ss_hot and ff_cold
-LATCH_CONFIG ?= signoff/tansy.toml
+# Latch timing: setup, hold and switch path of latch_drv behind clk_drv at ss_hot, ff_cold and r10
+LATCH_CONFIG ?= benches/blocks.toml
 LATCH_STEPS ?= 3
+LATCH_CASES ?= ss_hot:ss_hot,ff_cold:ff_cold,r10:ss_cold:vdda=3.6
 
 .PHONY: latch-timing
 latch-timing: doc/runs/latch_timing.md
 
 doc/runs/latch_timing.md: benches/latch_timing.py benches/blk_latch.sp cells/latch_drv.sp cells/clk_drv.sp
-	python3 benches/latch_timing.py --config $(LATCH_CONFIG) --steps $(LATCH_STEPS) --out $@
+	python3 benches/latch_timing.py --config $(LATCH_CONFIG) --cases $(LATCH_CASES) --steps $(LATCH_STEPS) --out $@

@@ -35,9 +35,10 @@ XMKAP A0 B1 VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=2
 XMKBN B1 A0 VSS VSS sg13_hv_nmos w=1.6u l=0.45u ng=1
 XMKBP B1 A0 VDDA VDDA sg13_hv_pmos w=4u l=0.45u ng=2
 
-* line drivers; ~0.3 pF a line (30 latches and wire)
+* line drivers; ~0.33 pF a line (30 latch clock devices, 0.12 pF of wire)
+* CKB's pull-down is a quarter wider than CK's, because its path has one stage more on the CLK rise
 XMA3N CK A0 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=8
 XMA3P CK A0 VDDA VDDA sg13_hv_pmos w=40u l=0.45u ng=16
-XMB3N CKB B1 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=8
+XMB3N CKB B1 VSS VSS sg13_hv_nmos w=20u l=0.45u ng=10
 XMB3P CKB B1 VDDA VDDA sg13_hv_pmos w=40u l=0.45u ng=16
 .ends clk_drv

@@ -1,19 +1,32 @@
-# Latch timing: setup and hold of latch_drv behind clk_drv
+# Latch timing: setup, hold and switch path of latch_drv behind clk_drv
 
-Run 2026-12-23 with `python3 benches/latch_timing.py` on a development configuration that listed latch_drv, clk_drv and the blk_latch bench as `benches/blocks.toml` now does (`make latch-timing` reruns it; bench blk_latch through `signoff sim CONFIG blk_latch --corner C --samples 0`, schematic; a section search with four setup and four hold probes a run: one run that checks both ends, then 3 runs that each split the bracket into five).
+Run 2026-12-23 with `python3 benches/latch_timing.py --config benches/blocks.toml --cases ss_hot:ss_hot,ff_cold:ff_cold,r10:ss_cold:vdda=3.6 --steps 2 --out doc/runs/latch_timing.md` (bench blk_latch through `signoff sim benches/blocks.toml blk_latch --corner C --samples 0`, the r10 case with `--at vdda=3.6`; schematic; a section search with four setup and four hold probes a run: one run that checks both ends, then 2 runs that each split the bracket into five).
 
-Times are from the CLK fall at the clk_drv pin to the mid-point of the data edge at its source, 50 ohm ahead of the latch_drv D pin; clk_drv drives 30 latches (15 MSB, 15 LSB switch pairs) and 30 fF of estimated wire a line. A point passes when the probe latch's GP/GN cross within 50 ps of a reference latch that switches on the same edge and then hold more than half the swing until the next CLK fall. Setup is searched with rising and with falling data, hold with falling and with rising data; the worse of each pair is the figure.
+Times are from the CLK fall at the clk_drv pin to the mid-point of the data edge at its source, 50 ohm ahead of the latch_drv D pin. clk_drv drives 30 latches (15 MSB and 15 LSB switch pairs, 5 fF of estimated wire on each gate line) and 120 fF of estimated wire a line. A point passes when the probe latch's GP/GN cross within 50 ps of a reference latch that switches on the same edge and then hold more than half the swing until the next CLK fall. Setup is searched with rising and with falling data, hold with falling and with rising data, and the worse of each pair is the figure.
 
-Setup is the latest data arrival before the CLK fall that still gives the right output; hold is the earliest change after the fall that leaves the output undisturbed. The margins are what the architecture's data timing leaves: data arrives at the latest 1200 ps before the fall and changes at the earliest 2300 ps after it; the limits are setup margin >= 300 ps and hold margin >= 500 ps.
+Setup is the latest data arrival before the CLK fall that still gives the right output. Hold is the earliest change after the fall that leaves the output undisturbed. The margins are what the architecture's data timing leaves: data arrives at the latest 1200 ps before the fall and changes at the earliest 2300 ps after it. The limits are setup margin >= 300 ps and hold margin >= 500 ps, and the logic must deliver TM/TL by setup + 300 ps before the CLK fall.
 
-| corner | setup (ps before fall) | hold (ps after fall) | setup margin (ps) | hold margin (ps) | CLK fall to GP/GN crossing (ps) | runs | verdict |
+| case | setup (ps before fall) | hold (ps after fall) | setup margin (ps) | hold margin (ps) | TM/TL due (ps before fall) | runs | verdict |
 |---|---|---|---|---|---|---|---|
-| ss_hot | 396 (falling data; fails at 390) | -103 (rising data; fails at -108) | 804 | 2403 | 1384 | 4 | pass |
-| ff_cold | 167 (falling data; fails at 162) | -73 (rising data; fails at -79) | 1033 | 2373 | 603 | 4 | pass |
+| ss_hot (ss_hot) | 460 (falling data; fails at 433) | 936 (rising data; fails at 907) | 740 | 1364 | 760 | 3 | pass |
+| ff_cold (ff_cold) | 87 (falling data; fails at 61) | 379 (rising data; fails at 349) | 1113 | 1921 | 387 | 3 | pass |
+| r10 (ss_cold, vdda 3.6) | 327 (falling data; fails at 300) | 672 (rising data; fails at 643) | 873 | 1628 | 627 | 3 | pass |
 
 A negative hold means the data may change that long before the CLK fall. Each edge direction separately (pass / fail, ps):
 
-| corner | setup, rising data | setup, falling data | hold, falling data | hold, rising data |
+| case | setup, rising data | setup, falling data | hold, falling data | hold, rising data |
 |---|---|---|---|---|
-| ss_hot | 289 / 284 | 396 / 390 | -185 / -191 | -103 / -108 |
-| ff_cold | 130 / 124 | 167 / 162 | -97 / -103 | -73 / -79 |
+| ss_hot | 380 / 353 | 460 / 433 | 789 / 760 | 936 / 907 |
+| ff_cold | 61 / 34 | 87 / 61 | 320 / 291 | 379 / 349 |
+| r10 | 247 / 220 | 327 / 300 | 585 / 555 | 672 / 643 |
+
+## Switch path
+
+From the first run of each case. The delay runs from the CLK fall at the pin to the GP/GN crossing of MSB latch 1, the worse of both data directions. The crossing is the level at which GP and GN meet, as a fraction of the swing from VLO to VDDA, the lower of both directions. Driver skew is LSB latch 16 against MSB latch 1. Clock tree skew is the largest of CK against CKB at both edges and the first against the last MSB latch.
+
+| case | CLK fall to crossing (ps) | MSB crossing (% of swing) | LSB crossing (% of swing) | MSB against LSB driver skew (ps) | clock tree skew (ps) |
+|---|---|---|---|---|---|
+| ss_hot | 1325.4 (FAIL) | 95.5 | 87.4 | 9.8 | 0.7 |
+| ff_cold | 584.4 | 93.5 | 86.9 | 14.1 | 11.1 |
+| r10 | 962.2 | 93.7 | 85.5 | 1.1 | 4.2 |
+| limit | <= 1200 at ss_hot | >= 80 | >= 80 | <= 25 | <= 15 |
