@@ -5,7 +5,7 @@ CONFIG := signoff/tansy.toml
 CORNER ?= tt
 BENCHES_TT := convert glitch sfdr startup dnl settle
 
-.PHONY: all build tables stimuli test unit signoff table blocks clean
+.PHONY: all build tables stimuli test unit signoff table blocks cost clean
 
 all: build table
 
@@ -31,8 +31,17 @@ test: build unit logic-smoke signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, each run whole; the last line of each is its verdict
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff:
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
+
+# cost of each whole-DAC deck on a 30 ns slice at tt
+cost: build
+	$(PYTHON) benches/cost.py --label now
 
 # block benches outside CI
 blocks: build

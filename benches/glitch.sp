@@ -4,7 +4,6 @@ tansy glitch impulse at the 127 to 128 carry
 .include $ROOT/benches/dac_fixture.sp
 .include $ROOT/build/stimuli/glitch.inc
 
-* KLU: a third faster than the default solver on this circuit
 .options klu
 .tran 50p {t_stop} 0 50p
 .control
@@ -15,6 +14,9 @@ set wr_vecnames
 set xtrtol=7
 * MSB source 1 takes thermometer index 7, the one that turns on at the 127 to 128 carry
 save v(outp) v(outn) v(clk) v(xdut.xcore.xsm1.com) v(xdut.xcore.d1)
+* The direct Newton iteration does not converge on this circuit, and KLU's gmin stepping
+* stops on tiny pivots at device-internal nodes: take the operating point from a transient.
+optran 0 0 0 1n 300n 0
 run
 wrdata out.txt v(outp) v(outn) v(clk) v(xdut.xcore.xsm1.com) v(xdut.xcore.d1)
 .endc

@@ -4,7 +4,6 @@ tansy full-scale settling
 .include $ROOT/benches/dac_fixture.sp
 .include $ROOT/build/stimuli/settle.inc
 
-* KLU: a third faster than the default solver on this circuit
 .options klu
 .tran 50p {t_stop} 0 50p
 .control
@@ -14,6 +13,9 @@ set wr_vecnames
 * breakpoints at every bridge edge keep the events exact.
 set xtrtol=7
 save v(outp) v(outn) v(clk) v(xdut.xcore.vlo)
+* The direct Newton iteration does not converge on this circuit, and KLU's gmin stepping
+* stops on tiny pivots at device-internal nodes: take the operating point from a transient.
+optran 0 0 0 1n 300n 0
 run
 wrdata out.txt v(outp) v(outn) v(clk) v(xdut.xcore.vlo)
 .endc

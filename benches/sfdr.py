@@ -12,7 +12,6 @@ sys.path.insert(0, str(ROOT))
 from meas import benches  # noqa: E402
 from meas.record import RecordError  # noqa: E402
 
-SIGNALS = "v(outp) v(outn) v(clk) i(vdda) i(vdd)"
 FATAL = re.compile(r"^\s*error\b|aborted|interrupted|timestep too small|unable to open|"
                    r"mismatched xspice", re.IGNORECASE | re.MULTILINE)
 
@@ -33,30 +32,16 @@ def project_file(relative, folder):
     return text.replace("$ROOT", str(ROOT))
 
 
-def deck(header, netlist, record, folder):
-    return "\n".join([
-        f"tansy SFDR with a full-scale tone, record {record}",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {STDCELLS}",
-        project_file("cells/tansy_core.sp", folder),
-        project_file("cells/tansy.sp", folder),
-        project_file("benches/dac_fixture.sp", folder),
-        project_file(f"build/stimuli/{record}.inc", folder),
-        "",
-        ".options klu",
-        ".tran 50p {t_stop} 0 50p",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set xtrtol=7",
-        f"save {SIGNALS}",
-        "run",
-        f"wrdata {benches.OUTPUT} {SIGNALS}",
-        ".endc",
-        ".end",
-        "",
-    ])
+def deck(header, netlist, folder):
+    """benches/sfdr.sp with the corner's header and netlist, as signoff would run it."""
+    lines = (ROOT / "benches/sfdr.sp").read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        if line.lower().startswith(".include $root/"):
+            body.append(project_file(line.split("/", 1)[1], folder))
+        else:
+            body.append(line)
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".include {STDCELLS}", *body, ""])
 
 
 def main():
@@ -68,7 +53,7 @@ def main():
 
     # transistor tone
     path = folder / "sfdr13.sp"
-    path.write_text(deck(header, netlist, "sfdr13", folder))
+    path.write_text(deck(header, netlist, folder))
     print(f"sfdr: simulating {path.name} at {os.environ.get('SIGNOFF_CORNER', '?')}", flush=True)
     with open(folder / "sfdr13.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=log,

@@ -1,11 +1,13 @@
 """Results table of the whole DAC at one corner"""
 
 import argparse
+import os
 import re
 import subprocess
 import sys
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,7 +31,8 @@ def parse_figures(line):
 
 def run_bench(config, bench, corner):
     """One bench through signoff sim; its figures, or the error line it printed."""
-    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0"]
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1",
+               "--out", f"build/table/{corner}/{bench}"]
     started = time.time()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     seconds = time.time() - started
@@ -46,15 +49,22 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/tansy.toml")
     parser.add_argument("--limits", default="signoff/tansy.limits.toml")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
     rows = limits(ROOT / args.limits)
 
-    failed = 0
-    print(f"| bench | figure | value | limit | row | wall time |")
-    print(f"|---|---|---|---|---|---|")
-    for bench in args.benches:
+    # run the benches side by side, one core each
+    def run(bench):
         print(f"table: running {bench} at {args.corner}", file=sys.stderr, flush=True)
-        figures, line, seconds = run_bench(args.config, bench, args.corner)
+        return run_bench(args.config, bench, args.corner)
+
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        results = list(pool.map(run, args.benches))
+
+    failed = 0
+    print("| bench | figure | value | limit | row | wall time |")
+    print("|---|---|---|---|---|---|")
+    for bench, (figures, line, seconds) in zip(args.benches, results):
         if figures is None:
             failed += 1
             print(f"| {bench} | - | failed: {line} | | | {seconds:.0f} s |", flush=True)

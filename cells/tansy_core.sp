@@ -81,42 +81,45 @@ xsl14 L14 OUTP OUTN GPL14 GNL14 VBC VSS steer_lsb
 xterm OUTP OUTN VTERM VSS term
 
 * estimated wire loads
-* The drain buses run from the array's row channels to the steering cells beside it,
-* about 150 um of metal 2 at 0.2 fF/um for an MSB source.
-cwd0 D0 VSS 30f
-cwd1 D1 VSS 30f
-cwd2 D2 VSS 30f
-cwd3 D3 VSS 30f
-cwd4 D4 VSS 30f
-cwd5 D5 VSS 30f
-cwd6 D6 VSS 30f
-cwd7 D7 VSS 30f
-cwd8 D8 VSS 30f
-cwd9 D9 VSS 30f
-cwd10 D10 VSS 30f
-cwd11 D11 VSS 30f
-cwd12 D12 VSS 30f
-cwd13 D13 VSS 30f
-cwd14 D14 VSS 30f
-cwd15 D15 VSS 30f
-cwl0 L0 VSS 30f
-cwl1 L1 VSS 30f
-cwl2 L2 VSS 30f
-cwl3 L3 VSS 30f
-cwl4 L4 VSS 30f
-cwl5 L5 VSS 30f
-cwl6 L6 VSS 30f
-cwl7 L7 VSS 30f
-cwl8 L8 VSS 30f
-cwl9 L9 VSS 30f
-cwl10 L10 VSS 30f
-cwl11 L11 VSS 30f
-cwl12 L12 VSS 30f
-cwl13 L13 VSS 30f
-cwl14 L14 VSS 30f
+* Drain links from the drawn array's right edge to the steering cells beside it: about
+* 50 um of metal 2 at 0.2 fF/um each (estimate); the wiring inside the array is extracted.
+cwd0 D0 VSS 10f
+cwd1 D1 VSS 10f
+cwd2 D2 VSS 10f
+cwd3 D3 VSS 10f
+cwd4 D4 VSS 10f
+cwd5 D5 VSS 10f
+cwd6 D6 VSS 10f
+cwd7 D7 VSS 10f
+cwd8 D8 VSS 10f
+cwd9 D9 VSS 10f
+cwd10 D10 VSS 10f
+cwd11 D11 VSS 10f
+cwd12 D12 VSS 10f
+cwd13 D13 VSS 10f
+cwd14 D14 VSS 10f
+cwd15 D15 VSS 10f
+cwl0 L0 VSS 10f
+cwl1 L1 VSS 10f
+cwl2 L2 VSS 10f
+cwl3 L3 VSS 10f
+cwl4 L4 VSS 10f
+cwl5 L5 VSS 10f
+cwl6 L6 VSS 10f
+cwl7 L7 VSS 10f
+cwl8 L8 VSS 10f
+cwl9 L9 VSS 10f
+cwl10 L10 VSS 10f
+cwl11 L11 VSS 10f
+cwl12 L12 VSS 10f
+cwl13 L13 VSS 10f
+cwl14 L14 VSS 10f
 * The output rails join 30 switch drains, about 400 um each.
 cwoutp OUTP VSS 80f
 cwoutn OUTN VSS 80f
+* The clock lines run past the 30 latches at about 20 um a cell, 600 um of metal at 0.2 fF/um.
+cwck CK VSS 120f
+cwckb CKB VSS 120f
 * Switch gate lines are short, latch beside switch.
 cwgpm0 GPM0 VSS 5f
 cwgnm0 GNM0 VSS 5f

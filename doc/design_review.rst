@@ -76,12 +76,14 @@ First review
      - high
      - The LSB row is the centre row of a 16 by 17 array (``design/placement.py``).
      - ``tests/test_q2_order.py`` (INL under a linear gradient below 0.05 LSB, from the
-       placement); the placement check on the GDS, later (layout).
+       placement); the ``placement`` command of ``signoff/src_array.toml`` on the drawn unit
+       centres: gradient INL 0.0136 LSB, bowl ratio 0.298 (``doc/runs/array.md``).
    * - R9
      - Array ground drop was under-budgeted and invisible to C-only extraction.
      - medium
      - At most 0.6 mV between any two units, computed from the drawn mesh by the layout script.
-     - Later (layout script); pending.
+     - ``layout/src_array.py`` prints the worst VSS difference between any two units from the
+       drawn mesh at full current: 0.20 mV (``make gds``, recorded in ``doc/runs/array.md``).
    * - R10
      - The locked corners miss the level shifter's worst case: VDD 1.08 V against VDDA 3.6 V,
        slow and cold.
@@ -154,3 +156,65 @@ Second review
        pulse counts by its area wherever it falls.
      - ``tests/test_meas.py``: 20 ps pulses at twice the height read 6.02 dB higher; a sine with a
        -40 dBc harmonic reads 40.0 dBc.
+
+Revision 2
+----------
+
+The plan's second revision was reviewed against the first cut's records, by reading, by two
+short decks (clk_drv alone, one latch_drv behind it) and by rerunning the placement code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - R14
+     - The 190 core-minute CI budget was set from targets: a 250 ps largest step cuts only the
+       quiet time points, a 26-device latch cuts at most 30 % of the devices, and dnl without
+       KLU runs 1.37 times slower, so the lower bound was about 220 core-minutes.
+     - high
+     - Costs measured on a 30 ns slice of each deck (points per ns, ms per point) before the
+       budget is fixed; the KLU failure cured at its cause (operating point from a transient);
+       static benches on a 250 ps step with trap and ``xtrtol`` 20 once they agree with the
+       50 ps settings within 0.005 LSB.
+     - ``make cost`` (``benches/cost.py``) and the clean-clone run, recorded in
+       ``doc/runs/wall_times.md``; the settings comparison at tt in the same record.
+   * - R15
+     - The CLK-to-crossing budget of 0.8 ns at ss_hot was tighter than needed and paid from
+       setup margin: clk_drv alone takes 0.84 ns there.
+     - medium
+     - CLK edge to crossing <= 1.2 ns at ss_hot, the cut taken in the slave and output stage;
+       latch timing rerun after any clk_drv change.
+     - ``make latch-timing`` at ss_hot, ff_cold and the level-shift crossing, recorded in
+       ``doc/runs/latch_timing.md``.
+   * - R16
+     - The flow's output constraint was the 300 ps margin alone, not setup plus margin, so
+       zero-slack routed logic could arrive 96 ps late at ss_hot; the CLK pin's kit buffer adds
+       about 0.1 ns that clk_drv does not see.
+     - high
+     - Output delay is the worst recorded latch setup plus 300 ps, referred to the CLK fall,
+       with the pin buffer counted as clock source latency.
+     - Next step: the flow script and a test that holds its SDC figure to the latch timing
+       record (pending row ``flow``).
+   * - R17
+     - A planted layout fault of one quadrant left unmirrored draws the same map, because each
+       quadrant is its own mirror image, and no single sub-quadrant slip leaves the placement
+       rows.
+     - medium
+     - The layout fault is a drain via on the neighbouring source's track; the placement
+       command also compares every unit centre in the GDS with the placement exactly.
+     - The fault ``drain_on_next_track`` of ``signoff/src_array.toml`` (LVS fails; array_dnl
+       reads 1.00 LSB in the patched copy) and the ``placement`` command, recorded in
+       ``doc/runs/array.md``.
+   * - R18
+     - The model agreement row passes for an ideal quantizer: the ideal k = 13 record reads
+       56.90 dBc and the transistors 56.9 to 57.2 dBc.
+     - medium
+     - Keep the locked row and add a goal on the circuit part of the spectrum: both spectra
+       less the ideal record's complex spectrum, largest spurs on the same bins within 3 dB.
+     - Next step: the model command and the sfdr command's circuit-spur figures with their goal
+       (pending row ``model``).

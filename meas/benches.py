@@ -131,6 +131,7 @@ def glitch_figures(run, com=None, cascode_source=None):
     holds = run.holds()
     figures = {}
     impulses = {"up": [], "down": []}
+    tails = []
     for (code_a, first_a, count_a), (code_b, first_b, count_b) in zip(holds, holds[1:]):
         if {code_a, code_b} != {127, 128}:
             raise RecordError(f"glitch record steps {code_a} -> {code_b}")
@@ -139,11 +140,14 @@ def glitch_figures(run, com=None, cascode_source=None):
         t_clock = run.clock_fall(first_b)
         impulse = dynamic.glitch_impulse(run.time, run.diff, t_clock, run.period, before, after)
         impulses["up" if code_b == 128 else "down"].append(impulse)
+        tails.append(dynamic.tail_time_constant(run.time, run.diff, t_clock, run.period, after,
+                                                after - before))
     if not impulses["up"] or not impulses["down"]:
         raise RecordError("the glitch record lacks a step in one direction")
     figures["glitch_up_pvs"] = max(impulses["up"]) * 1e12
     figures["glitch_down_pvs"] = max(impulses["down"]) * 1e12
     figures["glitch_pvs"] = worse(figures["glitch_up_pvs"], figures["glitch_down_pvs"])
+    figures["tail_tau_ps"] = max(tails) * 1e12
 
     # switch common node and cascode headroom over the steps
     if com:

@@ -28,6 +28,22 @@ def glitch_impulse(time, value, t_clock, period, before, after):
     return early + late
 
 
+def tail_time_constant(time, value, t_clock, period, after, lsb, high=0.2, low=0.02):
+    """Time constant (s) of the exponential tail after a step: from the last exits of the
+    error |v - after| from two bands, high and low LSB wide, within one period of t_clock.
+    For e(t) = A exp(-t / tau) the exits lie tau ln(high / low) apart, whatever A is."""
+    if not 0 < low < high:
+        raise RecordError(f"tail bands {low} and {high} LSB are not in order")
+    stop = t_clock + period
+    t_high = last_outside(time, value, after, high * abs(lsb), t_clock, stop)
+    t_low = last_outside(time, value, after, low * abs(lsb), t_clock, stop)
+    if t_high <= t_clock:
+        raise RecordError(f"the output never leaves {high} LSB of its final level after the step")
+    if t_low >= stop or t_low <= t_high:
+        raise RecordError("the tail does not settle within the period")
+    return (t_low - t_high) / np.log(high / low)
+
+
 def settling_time(time, value, t_clock, hold, lsb, band_lsb=0.5):
     """Time from t_clock until the output stays within band_lsb of the level it settles
     to at the end of the hold."""

@@ -230,3 +230,40 @@ def test_garbled_codes_fail(tmp_path):
     path.write_text("# period=4e-9\n1\n256\n")
     with pytest.raises(RecordError):
         read_codes(path)
+
+
+# tail of a step
+
+def test_tail_time_constant_reads_a_known_exponential():
+    from meas.dynamic import tail_time_constant
+    for tau in (60e-12, 120e-12):
+        for sign in (1, -1):
+            before, after = 0.0, sign * 1.6e-3
+            time, value = step_record(before, after, tau=tau)
+            read = tail_time_constant(time, value, 0.9e-9, 4e-9, after, after - before)
+            assert read == pytest.approx(tau, rel=0.02)
+
+
+def test_tail_time_constant_ignores_the_glitch_height():
+    from meas.dynamic import tail_time_constant
+    lsb, tau, t_step = 1.6e-3, 80e-12, 1e-9
+    time = np.linspace(0, 12e-9, 24001)
+    after = 128 * lsb
+    for peak in (2.0, 6.0):
+        # a doublet-like excursion of peak LSB, decaying with tau, after a short edge pulse
+        tail = np.where(time < t_step, -lsb, peak * lsb * np.exp(-(time - t_step) / tau))
+        pulse = np.clip(1 - np.abs(time - t_step - 20e-12) / 20e-12, 0, None) * 4 * lsb
+        read = tail_time_constant(time, after + tail + pulse, 0.9e-9, 4e-9, after, lsb)
+        assert read == pytest.approx(tau, rel=0.02)
+
+
+def test_tail_time_constant_fails_without_a_step_or_a_settled_end():
+    from meas.dynamic import tail_time_constant
+    time = np.linspace(0, 12e-9, 24001)
+    flat = np.full_like(time, 1.6e-3)
+    with pytest.raises(RecordError):
+        tail_time_constant(time, flat, 0.9e-9, 4e-9, 1.6e-3, 1.6e-3)
+    # still far from its final level at the end of the period
+    slow = 1.6e-3 * (1 - np.exp(-np.clip(time - 1e-9, 0, None) / 2e-9))
+    with pytest.raises(RecordError):
+        tail_time_constant(time, slow, 0.9e-9, 4e-9, 1.6e-3, 1.6e-3)

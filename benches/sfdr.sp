@@ -1,0 +1,20 @@
+tansy SFDR and power with a full-scale tone near fs/10
+.include $ROOT/cells/tansy_core.sp
+.include $ROOT/cells/tansy.sp
+.include $ROOT/benches/dac_fixture.sp
+.include $ROOT/build/stimuli/sfdr13.inc
+
+.options klu
+.tran 50p {t_stop} 0 50p
+.control
+set wr_singlescale
+set wr_vecnames
+set xtrtol=7
+save v(outp) v(outn) v(clk) i(vdda) i(vdd)
+* The direct Newton iteration does not converge on this circuit, and KLU's gmin stepping
+* stops on tiny pivots at device-internal nodes: take the operating point from a transient.
+optran 0 0 0 1n 300n 0
+run
+wrdata out.txt v(outp) v(outn) v(clk) i(vdda) i(vdd)
+.endc
+.end

@@ -27,6 +27,14 @@ Each failure met while building tansy-steer, with its cause and the fix that wen
 | CLK fall to switch crossing 1.38 ns at ss_hot | level shifter and two to three stages at VDDA 3.0 V, hot | settling is timed from the CLK fall: the stretch row at ss_hot shows the cost |
 | latch_drv was tuned for a 10 um MSB switch and a 0.625 um LSB switch; the cells have 12 um and 0.75 um | the current path moved its switch sizes for headroom | retune `scale`, the LSB trims and the dummy gate loads for the final switch sizes |
 
+## Layout
+
+| symptom | cause | fix |
+|---|---|---|
+| Drain nets of the array carried 216 or 322 fF, with 117 fF between neighbouring drains | the four MSB tracks of a row channel sat in adjacent slots at minimum spacing across the whole width | tracks spread to slots 1, 5, 9 and 13: 131 to 168 fF on every D net with the VBN mesh |
+| The placement command stopped with an AttributeError | `design/src_array.py` and `layout/src_array.py` share a module name, and the wrong one was imported | the layout script is loaded by its path |
+| The first ground-drop figure, 0.104 mV, was too low | the VSS bars were taken as ideal ground | the bars' sheet resistance is included and VSS is fed only at the middle of each bar: 0.20 mV |
+
 ## Logic and benches
 
 | symptom | cause | fix |
@@ -43,4 +51,6 @@ Each failure met while building tansy-steer, with its cause and the fix that wen
 | Crossing read 104 % at ss_hot | the settled-level windows included the transitions | windows placed relative to the CLK falls |
 | A bisection of latch setup and hold would have taken hours at the cold corners | each run needs a slow operating point | four probes a run in a five-way section search: 4 runs a corner |
 | signoff stopped with "File name too long" | it names each run folder after its `--at` values | values in whole picoseconds |
-| The operating point of a mismatch sample failed with KLU (dnl at tt, first whole run) | a singular matrix at a switch's internal node, which KLU does not recover from | `rshunt=1e12` on every node; the operating point then converged in 10 s |
+| The operating point of a mismatch sample failed with KLU (dnl at tt, first whole run) | a singular matrix at a switch's internal node, which KLU does not recover from | `rshunt=1e12` on every node let that sample converge, but other samples still failed (next row) |
+| Half the mismatch samples stopped in the operating point with KLU, even with `rshunt=1e12` (singular matrix at internal nodes of PSP devices and of the rppd resistors) | the direct Newton iteration never converges on the whole DAC from its zero guess, and KLU, which has no absolute pivot tolerance, reads tiny pivots during gmin stepping as a singular matrix; SPARSE got through by gmin stepping, 2 to 3 times slower | the operating point comes from ngspice's transient op (`optran 0 0 0 1n 300n 0`) in every whole-DAC deck: all 8 samples of the four corners converged with KLU and no `rshunt`, VBN within 10 nV of the SPARSE result |
+| A PMOS clamp on the IBIAS pin, tried as the cure for the above, moved VBC by 150 mV | its drain-to-well junction was forward biased while the pin sat below VDDA | the clamp was dropped: the pin's excursions were not the cause |
