@@ -47,6 +47,7 @@ cost: build
 blocks: build
 	signoff sim benches/blocks.toml blk_current --corner tt,ss_hot,ss_cold,ff_cold --samples 0
 	signoff sim benches/blocks.toml blk_bias_start --corner tt,ss_hot,ss_cold,ff_cold --samples 0
+	signoff sim benches/blocks.toml blk_vdda_ramp --corner tt,ss_hot,ss_cold,ff_cold --samples 0
 
 clean:
 	rm -rf build

@@ -13,8 +13,8 @@ IIB vdda ibias 251u
 RIB vdda ibias 10meg
 CIB vdda ibias 1p
 
-* enable rises at 100 ns through 50 ohm
-VEN en_drive 0 pulse(0 {vdd} 100n 100p 100p 10u 20u)
+* enable rises at 100 ns through 50 ohm, falls at 1.6 us and rises again 100 ns later
+VEN en_drive 0 pwl(0 0 100n 0 100.1n {vdd} 1.6u {vdd} 1.6001u 0 1.7u 0 1.7001u {vdd})
 REN en_drive en 50
 
 XB ibias en dref vbn vbc vlo vdd vdda_bias 0 bias
@@ -169,24 +169,45 @@ COP outp 0 2p
 CON outn 0 2p
 
 .control
-* output within 0.5 LSB of its end value, VLO within 30 mV
+* output within 0.5 LSB of its end value, VLO within 30 mV, after each EN rise
 set num_threads=1
 option noinit
-tran 1n 1.5u 0 1n
+tran 1n 3.2u 0 1n
 let ip = i(vmp)
-meas tran ip_end avg ip from=1.3u to=1.5u
-meas tran vlo_end avg v(vlo) from=1.3u to=1.5u
-meas tran vlo_max max v(vlo)
+let vlo = v(vlo)
+
+* start from power-up, EN rising at 100 ns
+meas tran ip_end avg ip from=1.4u to=1.6u
+meas tran vlo_end avg vlo from=1.4u to=1.6u
+meas tran vlo_max max vlo from=100n to=1.6u
 let lsb = ip_end / 255
-let err = abs(ip - ip_end) - 0.5 * lsb
-meas tran t_in when err = 0 fall=last
+let err = (abs(ip - ip_end) - 0.5 * lsb) * (time lt 1.6u) - lsb * (time ge 1.6u)
+meas tran t_in when err=0 fall=last
 let start_ns = 1e9 * (t_in - 100n)
-let verr = abs(v(vlo) - vlo_end) - 0.03
-meas tran t_vlo when verr = 0 fall=last
+let verr = (abs(vlo - vlo_end) - 0.03) * (time lt 1.6u) - (time ge 1.6u)
+meas tran t_vlo when verr=0 fall=last
 let vlo_ns = 1e9 * (t_vlo - 100n)
 let over = vlo_max - vlo_end
+
+* restart after 100 ns of EN low, EN rising at 1.7 us
+meas tran ip_end2 avg ip from=3.0u to=3.2u
+meas tran vlo_end2 avg vlo from=3.0u to=3.2u
+meas tran vlo_max2 max vlo from=1.7u to=3.2u
+meas tran off_end find ip at=1.7u
+let err2 = (abs(ip - ip_end2) - 0.5 * lsb) * (time gt 1.7u) - lsb * (time le 1.7u)
+meas tran t_in2 when err2=0 fall=last
+let restart_ns = 1e9 * (t_in2 - 1.7u)
+let verr2 = (abs(vlo - vlo_end2) - 0.03) * (time gt 1.7u) - (time le 1.7u)
+meas tran t_vlo2 when verr2=0 fall=last
+let vlo_restart_ns = 1e9 * (t_vlo2 - 1.7u)
+let over2 = vlo_max2 - vlo_end2
+let off_ua = 1e6 * off_end
 echo "start_ns = $&start_ns"
 echo "vlo_start_ns = $&vlo_ns"
 echo "vlo_overshoot_v = $&over"
+echo "en_low_out_ua = $&off_ua"
+echo "restart_ns = $&restart_ns"
+echo "vlo_restart_ns = $&vlo_restart_ns"
+echo "vlo_restart_overshoot_v = $&over2"
 .endc
 .end

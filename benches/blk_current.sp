@@ -181,8 +181,12 @@ EPC cas_source 0 dref 0 1
 XPC vth_cas vth_cas cas_source 0 sg13_hv_nmos w=5u l=0.45u ng=1
 IPC vdda vth_cas 1.111u
 
-* gate charge of 30 latch outputs into VLO: 1.2 pC a period
-IVLO 0 vlo pulse(0 2.4m 6.1n 100p 100p 0.4n 4n)
+* charge of the 30 latch outputs into VLO on every switching edge
+* The whole DAC puts 0.40 pC a period into VLO with 0 and 255 every period (settle record,
+* ss_hot), peaking at 0.69 mA about 0.5 ns after the gates start to move, for 0.6 ns;
+* this pulse carries 1.5 times that charge and peak, from each gate edge.
+.param q_vlo = 0.6p
+IVLO 0 vlo pulse(0 {q_vlo / 0.6n} 6n 200p 400p 300p 4n)
 
 .control
 set num_threads=1

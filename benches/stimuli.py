@@ -33,6 +33,8 @@ STARTUP_HOLD = 600e-9
 STARTUP_TAIL = 4
 # logic smoke record: EN low inside a period, back high at a CLK fall
 SMOKE_EN_LOW = (T0 + 30.3 * PERIOD, T0 + 34.5 * PERIOD)
+# EN cycle: low inside a period while CLK runs, for about 100 ns, back high at a CLK fall
+EN_CYCLE_LOW = (T0 + 12.3 * PERIOD, T0 + 37.5 * PERIOD)
 
 
 @dataclass
@@ -116,6 +118,15 @@ def _smoke():
     return Record("smoke", _led(codes), LEAD, en_low=SMOKE_EN_LOW)
 
 
+def _en_cycle():
+    # code 200 throughout; the first code sampled after EN rises again is measured
+    rise = EN_CYCLE_LOW[1]
+    first = math.ceil((rise - T0) / PERIOD)
+    held = first + math.ceil(STARTUP_HOLD / PERIOD)
+    codes = [STARTUP_CODE] * held + [0] * STARTUP_TAIL + [255] * STARTUP_TAIL
+    return Record("en_cycle", codes, first, en_low=EN_CYCLE_LOW)
+
+
 RECORDS = {
     "convert": _convert,
     "dnl": _dnl,
@@ -125,6 +136,7 @@ RECORDS = {
     "settle": _settle,
     "startup": _startup,
     "smoke": _smoke,
+    "en_cycle": _en_cycle,
 }
 
 

@@ -18,43 +18,50 @@ XCBC VBC VSS cap_cmim w=36.5u l=36.5u
 XMCR VBN VBC DREF VSS sg13_hv_nmos w=80u l=0.45u ng=16
 
 * shut-down clamp, on unless both EN and VDD are high
-* V_GS = VDDA in triode: VBN about 60 mV with 251 uA
-XMCL VBN NCL VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1
-* pull-up 4.2 uA/um at L 5, V_SG 3.3 (tt): about 2 uA
-XMPU NCL VSS VDDA VDDA sg13_hv_pmos w=0.5u l=5u ng=1
-* 17 uA/um at V_GS 1.08, L 0.45 (ss_hot): 8x the pull-up
-XMEN NCL EN NST VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMVD NST VDD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* V_GS = VDDA in triode: VBN about 8 mV with 251 uA; wide, so that it also holds VBN below
+* the units' threshold with V_GS near 1 V while VDDA rises
+XMCL VBN NCL VSS VSS sg13_hv_nmos w=48u l=0.45u ng=8
+* pull-up, 250 kohm rhigh: 13 uA at 3.3 V
+* The clamp's gate must follow VDDA up from 0 V. A PMOS pull-up waited for V_SG > V_TH, and the
+* sources let 35 uA through at VDDA 1.1 V. The resistor's RC on the clamp's gate (about 40 ns)
+* sets both the lag behind a 1 us VDDA ramp and the turn-off after EN falls.
+XRPU VDDA NCL VSS rhigh w=0.5u l=84.6u b=0
+* 17 uA/um at V_GS 1.08, L 0.45 (ss_hot): about 60 uA against the pull-up's 19 uA (rhigh -25 %, VDDA 3.6 V)
+XMEN NCL EN NST VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMVD NST VDD VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 
-* VLO reference, two units from VBN, and the follower's mirror current, one unit
+* VLO reference, two units from VBN, and the follower's mirror current, half a unit
 * 2.90 uA/um at L 8 (tt, V_SB 0, V_DS 1.0): 15.69 uA a unit
 XMNL VLB VBN VSS VSS sg13_hv_nmos w=10.8u l=8u ng=2
-XMNM VG1 VBN VSS VSS sg13_hv_nmos w=5.4u l=8u ng=1
+XMNM VG1 VBN VSS VSS sg13_hv_nmos w=2.7u l=8u ng=1
 
 * VLO drop, 31.4 uA x 25.5 kohm = 0.80 V
 XRLO VDDA VTOP VSS rppd w=1u l=97.8u b=0
 
 * diode below the drop, own well, at the follower's density
-* 0.25 uA/um at L 0.45 (tt, V_SB 0, V_DS 0.6): gm/ID 16, V_SG 0.65
-XMP0 VLB VLB VTOP VTOP sg13_hv_pmos w=125u l=0.45u ng=10
+* 0.099 uA/um at L 0.45 (tt, V_SB 0, V_DS 0.6): gm/ID 20, V_SG 0.59
+XMP0 VLB VLB VTOP VTOP sg13_hv_pmos w=316u l=0.45u ng=25
 
-* follower gate decoupling, 2 pF: holds it against the kick through the follower's C_GS
-XCLB VLB VDDA cap_cmim w=36.5u l=36.5u
+* follower gate decoupling, 9.6 pF
+* The gate node sees about 28 kohm (the drop resistor), so the kicks of VLO through the
+* follower's 3 pF of C_GS would take hundreds of ns to leak away; the MIM keeps them to a quarter.
+XCLB VLB VDDA cap_cmim w=80u l=80u
 
 * follower's gate to VSS while disabled, so VLO starts low and never above its level
 XMCV VLB NCL VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
-* follower bias, 16x mirror from VDDA
+* follower bias, 38x mirror from VDDA: 298 uA
 * 0.25 uA/um at L 0.45 (tt, V_SB 0, V_DS 0.6): gm/ID 16
-XMP3 VG1 VG1 VDDA VDDA sg13_hv_pmos w=62.5u l=0.45u ng=5
-XMP1 VLO VG1 VDDA VDDA sg13_hv_pmos w=1000u l=0.45u ng=80
+XMP3 VG1 VG1 VDDA VDDA sg13_hv_pmos w=31.25u l=0.45u ng=5
+XMP1 VLO VG1 VDDA VDDA sg13_hv_pmos w=1187.5u l=0.45u ng=95
 
 * follower that sinks the drivers' charge, own well at VLO
-* 0.25 uA/um at L 0.45 (tt, V_SB 0, V_DS 2.0): gm/ID 16, gm 4 mS, V_SG equal to the diode's,
-* so VLO = VDDA - 0.80 V; 0.3 mA of gate charge raises V_SG by 55 mV (table)
-XMP2 VSS VLB VLO VLO sg13_hv_pmos w=1000u l=0.45u ng=80
+* 0.099 uA/um at L 0.45 (tt, V_SB 0, V_DS 2.0): gm/ID 20, gm 6 mS, V_SG equal to the diode's,
+* so VLO = VDDA - 0.80 V; the drivers' 0.40 pC a period (0 and 255 every period, ss_hot)
+* raises V_SG by 15 mV at tt and 18 mV at ss_hot (table)
+XMP2 VSS VLB VLO VLO sg13_hv_pmos w=3000u l=0.45u ng=240
 
-* VLO decoupling to VDDA, 5 x 9.6 pF: 1.2 pC a period gives 25 mV
+* VLO decoupling to VDDA, 5 x 9.6 pF: 0.40 pC a period gives 8 mV of ripple
 XCLO1 VLO VDDA cap_cmim w=80u l=80u
 XCLO2 VLO VDDA cap_cmim w=80u l=80u
 XCLO3 VLO VDDA cap_cmim w=80u l=80u

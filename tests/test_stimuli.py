@@ -90,6 +90,17 @@ def test_smoke_record():
     assert {code & 15 for code in rec.codes} == set(range(16))
 
 
+def test_en_cycle_record():
+    rec = stimuli.record("en_cycle")
+    fall, rise = rec.en_low
+    assert stimuli.t_rise(4) < fall < rise - 100e-9 < rise < rec.t_stop
+    assert stimuli.t_rise(rec.first - 1) < rise < stimuli.t_rise(rec.first)
+    assert (rise - stimuli.T0) / stimuli.PERIOD % 1 == pytest.approx(0.5)
+    assert rec.t_stop - rise > stimuli.STARTUP_HOLD
+    assert set(rec.codes[:-8]) == {200}
+    assert rec.codes[-8:] == [0] * 4 + [255] * 4
+
+
 def test_every_record_leads_with_its_first_code():
     for name in stimuli.RECORDS:
         rec = stimuli.record(name)
