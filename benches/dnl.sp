@@ -15,9 +15,9 @@ set wr_vecnames
 * breakpoints at every bridge edge keep the events exact.
 set xtrtol=20
 save v(outp) v(outn) v(clk)
-* The direct Newton iteration does not converge on this circuit, and KLU's gmin stepping
-* stops on tiny pivots at device-internal nodes: take the operating point from a transient.
-optran 0 0 0 1n 300n 0
+* KLU has no absolute pivot tolerance, so its gmin stepping can stop on a tiny pivot at a
+* device-internal node: then take the operating point from a 300 ns transient.
+optran 1 1 1 1n 300n 0
 run
 wrdata out.txt v(outp) v(outn) v(clk)
 .endc

@@ -21,15 +21,15 @@ PHASE_K53 = 0.65
 CONVERT_CODES = [0, 255, 128, 127, 1, 254, 64, 191,
                  # MSB nibble m with LSB nibble (7 m + 3) mod 16: every level of both nibbles
                  3, 26, 33, 56, 79, 86, 109, 116, 139, 146, 169, 176, 199, 222, 229, 252]
-CONVERT_HOLD = 4
+CONVERT_HOLD = 2
 GLITCH_HOLD = 6
 SETTLE_HOLD = 4
 SETTLE_TOGGLES = 8
 STARTUP_CODE = 200
 # EN rises at a CLK fall, half a period from either rise
 STARTUP_EN = T0 + 5.5 * PERIOD
-# code 200 held 600 ns after EN: the 500 ns start-up budget and a margin
-STARTUP_HOLD = 600e-9
+# code 200 held 580 ns after EN: about 110 ns past the slowest start measured (ss_hot, 467 ns)
+STARTUP_HOLD = 580e-9
 STARTUP_TAIL = 4
 # logic smoke record: EN low inside a period, back high at a CLK fall
 SMOKE_EN_LOW = (T0 + 30.3 * PERIOD, T0 + 34.5 * PERIOD)

@@ -66,7 +66,7 @@ def test_convert_covers_every_level():
     assert len(stimuli.CONVERT_CODES) == 24
     assert {code >> 4 for code in codes} == set(range(16))
     assert {code & 15 for code in codes} == set(range(16))
-    assert measured("convert") == [code for code in stimuli.CONVERT_CODES for _ in range(4)]
+    assert measured("convert") == [code for code in stimuli.CONVERT_CODES for _ in range(stimuli.CONVERT_HOLD)]
 
 
 def test_glitch_and_settle():

@@ -16,16 +16,25 @@ Each failure met while building tansy-steer, with its cause and the fix that wen
 | Switch gates crossed at 63 % of the swing, rise 177 ps | one pre-driver drove a pull-up and the other output's pull-down, which fought | separate pre-drivers, the pull-down slow to turn on: 95 %, 97 ps |
 | MSB against LSB driver skew 125 to 190 ps | at the 0.3 um minimum width the LSB stages were relatively strong and lightly loaded | fixed pre-drivers with dummy gate loads and a longer L on the LSB output stage: 24 ps at tt; still 27 ps at ff_cold and 30 ps at VDD 1.08 V against VDDA 3.6 V (open) |
 | Latch setup measured only on the favourable data edge | setup is worse on the level shifter's slow PMOS edge (396 against 289 ps at ss_hot) | setup and hold probed with both data directions |
+| LSB switch gates overshot VDDA by 0.6 V, and the output settled with a 159 ps tail at tt and 262 ps at ss_hot against a 120 ps output pole (glitch bench) | the stretched-L LSB output devices coupled the pre-driver's 3.3 V edge through their gate-channel capacitance onto a 7 fF gate line, and being weak they recharged it slowly; all 15 LSB common sources followed | LSB pull-ups keep L 0.45 um and scale W with the gate line: overshoot 0.07 V, tail 75 ps (tt) and 71 ps (ss_hot) |
+| The slave's low node floated to -0.4 V in the 26-device latch | it was held by charge alone, and the master's edges coupled into it | weak NMOS keepers on both slave nodes |
+| A clocked-inverter slave left the master at 1.1 to 1.5 V at the CLK fall, with latch errors | the master's pull-ups are sized for the level-shift ratio and cannot charge both gates of a clocked inverter | slave with NMOS inputs only |
+| Scaling the LSB slave to pull the skew in gave +23 to +40 ps at ss_hot but -29 ps at ff_cold | the pull-down against pull-up fight moves with the corner, and the shared clock device limits the wider stack | equal slaves, with a MIM dummy load on the LSB slave nodes: +10 ps at ss_hot, -14 ps at ff_cold |
+| VLO ripple 42.7 mV at ss_hot in the settle bench | within a period the ripple was 6 to 8 mV; the rest was the follower's mean moving with activity (gm/ID 14) and its gate recovering over about 100 ns through 28 kohm from the operating point, where undefined latches pour 1.8 mA of crowbar current into VLO | follower 3000 um at 298 uA, 9.6 pF on its gate: 24.5 mV |
+| The VLO stand-in of the block bench put in 1.2 pC a period, 3 times the 0.40 pC measured in the whole DAC | it was estimated, and the latch bench's 0.24 pC had been read with the old switch sizes | a 0.6 pC pulse shaped like the measured current |
+| 35 uA flowed through the sources at VDDA near 1.1 V with VDD at 0 | the shut-down clamp's PMOS pull-up turned on only above its threshold, while IBIAS already lifted VBN | a 250 kohm rhigh pull-up and a 48 um clamp: below 0.9 uA at every crossing |
+| The 48 um clamp with a 1 Mohm pull-up made the VDDA ramp worse (25 uA at ss_cold) | the clamp's gate lagged the ramp by its RC | 250 kohm |
+| With 0.5 pF of MIM on the clamp's gate the output stayed at 4 mA 100 ns after EN fell, and the settle operating point failed at ss_hot | the gate RC was far too slow | the MIM removed |
 
 ## Open
 
 | symptom | cause | next step |
 |---|---|---|
-| VLO rises 49 to 68 mV from idle to full activity (block bench, 1.2 pC a period) | the follower's V_SG grows with its current | the latches' measured charge is 15 fC an MSB edge, about 0.23 pC a period at 0 to 255: rerun the settle bench's `vlo_ripple_mv` at every corner before resizing |
-| Bias start-up 529 ns at ss_hot in the block bench, above the plan's 500 ns (row 1 us) | VBN drives about 42 pF of unit gates | the whole-DAC startup bench reads 444 ns at ss_hot; keep watching |
-| LSB switch gates cross at 73 % at ss_hot (target 80 %) | the stretched-L LSB output stage was tuned at tt | retune the LSB trims at ss_hot |
-| CLK fall to switch crossing 1.38 ns at ss_hot | level shifter and two to three stages at VDDA 3.0 V, hot | settling is timed from the CLK fall: the stretch row at ss_hot shows the cost |
-| latch_drv was tuned for a 10 um MSB switch and a 0.625 um LSB switch; the cells have 12 um and 0.75 um | the current path moved its switch sizes for headroom | retune `scale`, the LSB trims and the dummy gate loads for the final switch sizes |
+| CLK fall to switch crossing 1.33 ns at ss_hot against the plan's 1.2 ns (latch bench) | the clock path alone takes 848 ps there, leaving about 475 ps for four thick-oxide stages on the falling gate at VDDA 3.0 V and 85 C | tried: resized cross-coupled slave (1.34 to 1.36 ns), 6 um clock devices (1.42 to 1.44 ns, heavier clock lines), clocked-inverter slave (broke the master), smaller slave with stronger pre-drivers (1.28 ns, 1.33 ns with the MSB dummy MIM); the rest would have to come from clk_drv |
+| In the whole DAC the LSB falling gate starts about 40 ps before the MSB's, and the 127-to-128 step is a doublet of 5.25 mV at tt (glitch 0.83 pV*s, within the row) | not found: the latch bench reads 6.5 to 10 ps, and the real steering cells as its loads do not reproduce the whole-DAC figure | probe the gate lines, VLO and the clock lines in the whole DAC side by side with the latch bench |
+| The VLO shift from idle to full activity is 29.9 mV at ss_hot in the block bench, with a stand-in charge only 1.2 times the 26-device latch's 0.50 pC a period | the follower's V_SG still grows with the activity current, and the bias and VLO power is at 1.95 mW of its 2 mW plan | move part of each falling edge's charge from VLO to VSS in the latch, or spend more follower current |
+| VLO takes about 1 us to settle within 30 mV after EN rises and overshoots by up to 144 mV while VBN ramps | the follower's gate charges through 25.5 kohm into 9.6 pF | the held output current is unaffected; switching in the first microsecond sees a low VLO |
+| Bias start-up 420 to 534 ns in the block bench, above the plan's 500 ns at the hot corners (row 1 us) | VBN drives about 42 pF of unit gates | within the row; the whole-DAC startup bench is the figure that counts |
 
 ## Layout
 
@@ -52,5 +61,7 @@ Each failure met while building tansy-steer, with its cause and the fix that wen
 | A bisection of latch setup and hold would have taken hours at the cold corners | each run needs a slow operating point | four probes a run in a five-way section search: 4 runs a corner |
 | signoff stopped with "File name too long" | it names each run folder after its `--at` values | values in whole picoseconds |
 | The operating point of a mismatch sample failed with KLU (dnl at tt, first whole run) | a singular matrix at a switch's internal node, which KLU does not recover from | `rshunt=1e12` on every node let that sample converge, but other samples still failed (next row) |
-| Half the mismatch samples stopped in the operating point with KLU, even with `rshunt=1e12` (singular matrix at internal nodes of PSP devices and of the rppd resistors) | the direct Newton iteration never converges on the whole DAC from its zero guess, and KLU, which has no absolute pivot tolerance, reads tiny pivots during gmin stepping as a singular matrix; SPARSE got through by gmin stepping, 2 to 3 times slower | the operating point comes from ngspice's transient op (`optran 0 0 0 1n 300n 0`) in every whole-DAC deck: all 8 samples of the four corners converged with KLU and no `rshunt`, VBN within 10 nV of the SPARSE result |
+| Half the mismatch samples stopped in the operating point with KLU, even with `rshunt=1e12` (singular matrix at internal nodes of PSP devices and of the rppd resistors) | the direct Newton iteration never converges on the whole DAC from its zero guess, and KLU, which has no absolute pivot tolerance, reads tiny pivots during gmin stepping as a singular matrix; SPARSE got through by gmin stepping, 2 to 3 times slower | every whole-DAC deck keeps the usual sequence and falls back to ngspice's transient op (`optran 1 1 1 1n 300n 0`): all 8 samples of the four corners converged with KLU and no `rshunt`, and a transient op alone gave VBN within 10 nV of the SPARSE result |
 | A PMOS clamp on the IBIAS pin, tried as the cure for the above, moved VBC by 150 mV | its drain-to-well junction was forward biased while the pin sat below VDDA | the clamp was dropped: the pin's excursions were not the cause |
+| The first whole-DAC EN-cycle run found no restart | its level windows were one period late, so code 200 was read where the record held code 0 | windows placed from the record's switching instants |
+| The whole-DAC decks stopped in their operating point at tt with `optran 0 0 0 1n 300n 0` (transient op alone), after the 26-device latch and the new bias went in | XSPICE runs the analog operating point a second time once the logic's outputs are known, and the second transient op ran into a singular matrix at an internal node of the bias resistor | the usual Newton, gmin and source stepping first, the transient op only as the last resort |
