@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/tansy.toml
 CORNER ?= tt
-BENCHES_TT := convert glitch sfdr startup dnl settle
+BENCHES_TT := dnl sfdr startup convert glitch settle blk_vdda_ramp
 
 .PHONY: all build tables stimuli test unit signoff table blocks cost clean
 

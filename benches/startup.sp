@@ -4,16 +4,14 @@ tansy start-up from EN
 .include $ROOT/benches/dac_fixture.sp
 .include $ROOT/build/stimuli/startup.inc
 
-* Static bench: settled levels only, so a 250 ps largest step, trap and looser event timing
-* (xtrtol 20) serve; the levels agree with the 50 ps gear settings within 0.005 LSB at tt.
-.options klu method=trap
-.tran 50p {t_stop} 0 250p
+.options klu
+.tran 50p {t_stop} 0 50p
 .control
 set wr_singlescale
 set wr_vecnames
 * The logic's bridges would cut trtol to 1 and the run would take three times as long;
 * breakpoints at every bridge edge keep the events exact.
-set xtrtol=20
+set xtrtol=7
 save v(outp) v(outn) v(clk) v(en)
 * KLU has no absolute pivot tolerance, so its gmin stepping can stop on a tiny pivot at a
 * device-internal node: then take the operating point from a 300 ns transient.

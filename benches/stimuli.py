@@ -28,8 +28,8 @@ SETTLE_TOGGLES = 8
 STARTUP_CODE = 200
 # EN rises at a CLK fall, half a period from either rise
 STARTUP_EN = T0 + 5.5 * PERIOD
-# code 200 held 580 ns after EN: about 110 ns past the slowest start measured (ss_hot, 467 ns)
-STARTUP_HOLD = 580e-9
+# code 200 held 640 ns after EN: about 100 ns past the slowest start seen on the blocks (534 ns)
+STARTUP_HOLD = 640e-9
 STARTUP_TAIL = 4
 # logic smoke record: EN low inside a period, back high at a CLK fall
 SMOKE_EN_LOW = (T0 + 30.3 * PERIOD, T0 + 34.5 * PERIOD)

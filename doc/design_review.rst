@@ -182,7 +182,9 @@ short decks (clk_drv alone, one latch_drv behind it) and by rerunning the placem
        static benches on a 250 ps step with trap and ``xtrtol`` 20 once they agree with the
        50 ps settings within 0.005 LSB.
      - ``make cost`` (``benches/cost.py``) and the clean-clone run, recorded in
-       ``doc/runs/wall_times.md``; the settings comparison at tt in the same record.
+       ``doc/runs/wall_times.md`` with the settings comparison at tt: the coarse settings missed
+       the 0.005 LSB agreement on the 26-device latch and were not taken, and the measured sum
+       stays above 190 core-minutes (pending row ``ci_time``).
    * - R15
      - The CLK-to-crossing budget of 0.8 ns at ss_hot was tighter than needed and paid from
        setup margin: clk_drv alone takes 0.84 ns there.

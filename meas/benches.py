@@ -189,7 +189,10 @@ def settle(folder, vlo=None):
 
 
 def startup(folder):
-    run = Run("startup", folder, signals=["v(en)"])
+    return startup_figures(Run("startup", folder, signals=["v(en)"]))
+
+
+def startup_figures(run):
     t_enable = crossing(run.time, run.wave["v(en)"], run.vdd / 2, 0.0, rising=True)
     holds = run.holds()
     levels = {code: run.hold_level(first, count) for code, first, count in holds}
@@ -197,7 +200,11 @@ def startup(folder):
         raise RecordError("the startup record lacks codes 0, 200 or 255")
     lsb = (levels[255] - levels[0]) / 255
     code_200 = next(hold for hold in holds if hold[0] == 200)
-    t_stop = run.switch_time(code_200[1] + code_200[2])
+
+    # The next code enters the latches' masters on the CLK rise half a period before it reaches
+    # the switches, and the masters' flips kick the outputs by up to half an LSB: code 200 is
+    # held until that rise.
+    t_stop = run.switch_time(code_200[1] + code_200[2]) - run.period / 2
     start = dynamic.start_time(run.time, run.diff, t_enable, t_stop, levels[200], lsb)
     return {"start_ns": start * 1e9}
 

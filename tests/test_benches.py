@@ -94,3 +94,46 @@ def test_dnl_of_an_ideal_ramp_with_one_wide_step(tmp_path):
     figures = benches.dnl_figures(run)
     assert figures["dnl_lsb"] < 0.01
     assert figures["inl_lsb"] < 0.01
+
+
+def write_startup(folder, start_ns, kick_lsb=0.0):
+    """A start-up record: EN rises at 42 ns, the output approaches code 200 as a ramp that
+    reaches it start_ns later, then codes 0 and 255; a kick of kick_lsb sits 0.7 ns before
+    the switching fall that ends code 200."""
+    stimuli = folder / "stimuli"
+    stimuli.mkdir(exist_ok=True)
+    codes = [200] * 170 + [0] * 4 + [255] * 4
+    t_en = 42e-9
+    t_stop = T0 + (len(codes) + 1.5) * PERIOD
+    header = f"# record=startup period={PERIOD} t0={T0} first=6 t_stop={t_stop} en_rise={t_en}"
+    (stimuli / "startup.codes").write_text(header + "\n" + "\n".join(map(str, codes)) + "\n")
+    (folder / "run.log").write_text("")
+
+    time = np.linspace(0, t_stop, int(round(t_stop / 10e-12)) + 1)
+    level = 200 * LSB * np.clip((time - t_en) / (start_ns * 1e-9), 0, 1)
+    for index in (170, 174):
+        start = T0 + (index + 1.5) * PERIOD + 200e-12
+        level[time >= start] = codes[index] * LSB
+    kick_at = T0 + (170 + 1.5) * PERIOD - 0.7e-9
+    level += kick_lsb * LSB * np.clip(1 - np.abs(time - kick_at) / 100e-12, 0, None)
+    phase = ((time - T0) % PERIOD) / PERIOD
+    clock = np.where((time >= T0 - 50e-12) & (phase < 0.5), VDD, 0.0)
+    enable = np.where(time >= t_en, VDD, 0.0)
+    columns = np.column_stack([time, 3.3 - level / 2, 3.3 + level / 2 - 255 * LSB / 2, clock, enable])
+    np.savetxt(folder / benches.OUTPUT, columns, header="time v(outp) v(outn) v(clk) v(en)", comments="")
+    return stimuli
+
+
+def test_startup_reads_a_known_start_and_ignores_the_next_codes_kick(tmp_path):
+    for start_ns in (300, 450):
+        stimuli = write_startup(tmp_path, start_ns, kick_lsb=0.8)
+        run = benches.Run("startup", tmp_path, stimuli=stimuli, signals=["v(en)"])
+        # within 0.5 LSB of 200 once the ramp is 199.5/200 of the way
+        assert benches.startup_figures(run)["start_ns"] == pytest.approx(start_ns * 199.5 / 200, abs=0.5)
+
+
+def test_startup_that_never_settles_fails(tmp_path):
+    stimuli = write_startup(tmp_path, 700)
+    run = benches.Run("startup", tmp_path, stimuli=stimuli, signals=["v(en)"])
+    with pytest.raises(RecordError):
+        benches.startup_figures(run)
