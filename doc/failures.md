@@ -66,3 +66,4 @@ Each failure met while building tansy-steer, with its cause and the fix that wen
 | The first whole-DAC EN-cycle run found no restart | its level windows were one period late, so code 200 was read where the record held code 0 | windows placed from the record's switching instants |
 | The whole-DAC decks stopped in their operating point at tt with `optran 0 0 0 1n 300n 0` (transient op alone), after the 26-device latch and the new bias went in | XSPICE runs the analog operating point a second time once the logic's outputs are known, and the second transient op ran into a singular matrix at an internal node of the bias resistor | the usual Newton, gmin and source stepping first, the transient op only as the last resort |
 | With the 26-device latch, the static benches' coarse settings (250 ps largest step, `xtrtol` 20, trap or gear) read levels 0.009 to 0.013 LSB and the start-up 6 to 13 ns away from the 50 ps settings, and ran slower (convert at tt: 8.5 to 9.8 min against 6.1 min) | after a long quiet step the next latch edge needs many more Newton iterations and rejected steps; on the first cut's latch the same settings had agreed within 0.0008 LSB and run 2.3 times faster | every whole-DAC deck keeps the 50 ps largest step and `xtrtol` 7 |
+| convert read 0.76 LSB of error and 3.976 mA of full scale at ff_cold (0.04 LSB and 4.005 mA once mended); codes 0 and 255, read first, sat away from the rest | the operating point left every opaque master at its metastable balance, so the output stages poured about 1.8 mA of crowbar current into VLO, and the follower's gate (25.5 kohm, 9.6 pF) took hundreds of ns to recover while the first codes were read | the fixture sets each latch to code 0 with `.nodeset`, as the logic's outputs start |

@@ -1,50 +1,68 @@
 # Wall times
 
-Times of one ngspice run of the whole DAC (schematic: about 2,000 PSP devices, the logic in
-d_cosim) on one core of this 8-core machine, measured on 2026-12-22 with `signoff sim` or inside
-the first whole run (`signoff run signoff/tansy.toml -j 7 --out build/signoff/full1`), other runs
-sharing the machine. Options: `method=gear klu rshunt=1e12` (the first whole run had no
-`rshunt`), `set xtrtol=7`, `.tran 50p` with a 50 ps largest step.
+The cost of a whole-DAC bench is the number of time points ngspice takes and the time each point
+costs. Both were measured on a 30 ns slice of every whole-DAC deck, from the instant its record
+starts to move (the first measured switching, or the EN edge for startup), with `make cost`
+(`benches/cost.py`, ngspice's own counts at both ends of the slice). The clean-clone run of
+`.ci/run` below gives the wall time of every run and their sum.
 
-| bench | simulated | corner | wall time |
+## Slices at tt
+
+Both tables were measured on 2026-12-23 on this 8-core machine while other simulations shared it
+(5 to 8 runs on 8 cores), so their milliseconds a point read high by up to about 1.5 times.
+
+First cut (46-device latch), with the first cut's settings (gear, 50 ps largest step, `xtrtol`
+7; dnl without KLU), `python3 benches/cost.py --root OLD --label old -j 3` on a checkout of the
+first cut:
+
+| deck | points/ns | ms/point | slice CPU (s) |
 |---|---|---|---|
-| convert | 426 ns | tt | 9.8 min |
-| glitch | 138 ns | tt | 3.0 min |
-| settle | 130 ns | tt | 3.0 min |
-| sfdr (command) | 554 ns | tt | 15.2 min |
-| startup | 682 ns | tt, ss_hot, ss_cold, ff_cold | about 16 min each |
-| dnl, with KLU | 1044 ns | tt, ss_hot | 28 to 32 min each (first whole run) |
-| dnl, without KLU | 1044 ns | every corner | more than 48 min each, 8 runs side by side, 11 processes on 8 cores for 27 of those minutes (clean-clone run) |
-| sfdr (command) | 554 ns | ss_hot, ss_cold, ff_cold | more than 20 min each, 11 runs on 8 cores |
+| convert | 36.7 | 47.7 | 52.6 |
+| dnl | 40.0 | 61.7 | 74.0 |
+| sfdr | 41.0 | 47.9 | 59.0 |
+| glitch | 37.1 | 58.2 | 64.7 |
+| settle | 36.7 | 57.2 | 63.0 |
+| startup | 36.8 | 46.8 | 51.7 |
 
-One time point costs about 50 ms; the simulator takes about 30 points a nanosecond, most of them
-at the clock and data edges. T, one 128-period transient (512 ns), is therefore about 14 minutes
-at tt, against the plan's estimate of 5 to 15 minutes (R13).
+Now (26-device latch, extracted array, new bias), `python3 benches/cost.py --label new -j 2`.
+The dynamic decks (sfdr, glitch, settle) ran with the settings they keep; the static decks
+(convert, dnl, startup) ran with the coarse settings that were tried and then dropped (trap,
+250 ps largest step, `xtrtol` 20):
 
-## Whole run
+| deck | points/ns | ms/point | slice CPU (s) |
+|---|---|---|---|
+| convert (coarse) | 20.4 | 140.0 | 85.8 |
+| dnl (coarse) | 17.5 | 85.0 | 44.5 |
+| sfdr | 43.5 | 57.7 | 75.2 |
+| glitch | 40.1 | 50.4 | 60.6 |
+| settle | 41.7 | 47.2 | 59.1 |
+| startup (coarse) | 13.1 | 33.8 | 13.3 |
 
-The whole `signoff run` asks for about 460 core-minutes: 8 dnl runs (2 samples at 4 corners) take
-more than half of it. On 8 cores that is more than 60 minutes of wall time, above the plan's limit
-for adding work, so the plan must change before anything else is added: the latch driver has 46
-devices and 30 copies of it are two thirds of the circuit, and the dnl bench is the largest
-single cost. The clean-clone run of `.ci/run` on 2026-12-23 started at 00:42 UTC; its build and unit tests took under 2 minutes, the convert and startup runs about 16 minutes, and its eight dnl runs were still running after 48 minutes, close to the 60 minutes that commit allowed them; the bench now allows 90. Laid out on 8 cores, the whole run is expected to take about 100 minutes (convert and startup 20, dnl about 55, the tone, glitch and settle benches 20, the planted fault 10), inside CI's 120 minutes but far above the 30-minute aim.
+The 26-device latch did not lower the cost of a time point measurably on the dynamic decks: the
+30 latches are 780 of about 1,400 PSP devices now, and the loaded machine hides a change of less
+than about 20 %.
 
-## Options that were tried
+## Settings of the static benches
 
-Thirty nanoseconds of the convert deck at tt, after the operating point (about 15 s):
+The plan allowed the static benches (convert, dnl, startup) a 250 ps largest step, `xtrtol` 20,
+trap and KLU if a run at tt read their figures within 0.005 LSB (start-up within 2 ns) of the
+50 ps settings. The runs at tt, no mismatch, `signoff sim ... --corner tt --samples 0`:
 
-| options | rows | wall time |
-|---|---|---|
-| default `reltol`, `.tran 10p` with 20 ps largest step | 1,706 | 82 s |
-| the same with KLU | 1,706 | 60 s |
-| the same with `method=trap`, no KLU | 1,609 | 77 s |
-| KLU, `reltol=1e-4`, 50 ps step, trtol cut to 1 by the bridges | 1,492 | 75 s |
-| KLU, `reltol=1e-4`, 20 ps step, `xtrtol=7` | 1,759 | 70 s |
-| KLU, `reltol=1e-4`, 50 ps step, `xtrtol=7` | 1,008 | 51 s |
-| KLU, default `reltol`, 50 ps step, `xtrtol=7` | 716 | 33 s |
+| circuit | deck | settings | figure | wall time | agreement with 50 ps |
+|---|---|---|---|---|---|
+| first cut | convert (4 periods a code) | gear, 50 ps, `xtrtol` 7 | err_lsb 0.00628 | 12.1 min | reference |
+| first cut | convert | trap, 250 ps, `xtrtol` 20 | err_lsb 0.00579 | 5.4 min | levels within 0.0008 LSB |
+| first cut | dnl | gear, 50 ps, no KLU | dnl_lsb 0.00254 | 45.6 min | reference |
+| first cut | dnl | trap, 250 ps, `xtrtol` 20, KLU | dnl_lsb 0.00220 | 18.4 min | levels within 0.0007 LSB |
+| first cut | startup | gear, 50 ps / trap, 250 ps | start_ns 397.56 / 397.52 | | 0.04 ns |
+| now | convert (2 periods a code) | gear, 50 ps, `xtrtol` 7 | err_lsb 0.0285 | 6.1 min | reference |
+| now | convert | trap, 250 ps, `xtrtol` 20 | err_lsb 0.0286 | 8.5 min | levels within 0.0088 LSB: missed |
+| now | convert | gear, 250 ps, `xtrtol` 20 | err_lsb 0.0364 | 9.8 min | levels within 0.0124 LSB: missed |
+| now | convert | gear, 250 ps, `xtrtol` 7 | err_lsb 0.0381 | 8.0 min | levels within 0.0135 LSB: missed |
+| now | startup | gear, 50 ps / gear, 250 ps / trap, 250 ps | start_ns 455.0 / 448.7 / 467.8 | | 6.3 and 12.8 ns: missed |
 
-The settled differential output of the last four runs agreed within 2.7 uV (0.002 LSB). A 50 ps
-largest step was kept over 100 and 200 ps, which read the glitch of the same circuit 11 % and
-15 % higher. KLU alone failed the operating point of a mismatch sample (a singular matrix at a
-switch's internal node); a 1 Tohm shunt on every node (`rshunt=1e12`, 3.3 pA at 3.3 V against a
-15.7 uA unit) let it converge in 10 s.
+On the first cut the coarse settings agreed and ran 2.2 to 2.5 times faster. With the 26-device
+latch they missed the agreement and ran slower, so every whole-DAC deck keeps the 50 ps largest
+step and `xtrtol` 7. Each deck keeps KLU, which is about a third faster than SPARSE on this
+circuit; its operating point falls back to a transient op where KLU's gmin stepping stops
+(`doc/failures.md`). The first-cut comparison ran on a loaded machine (4 to 8 runs on 8 cores).
