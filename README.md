@@ -23,38 +23,40 @@ following CLK fall: the latency is 1.5 periods from the sampling edge.
 
 ## Results
 
-The table gives the worst figure of each row at each corner of the specification. The array is
-not drawn yet, so the rows that name an extracted array are held to the schematic. The model, the
-logic bench and the flow are not built yet, so their rows (inl, sfdr_nyquist, model_agreement,
-logic_bench, logic_reset, flow_violations and the slack rows) stand in `signoff/pending` with every
-other open item.
+The table gives the worst figure of each row at each corner of the specification, from the
+clean-clone run of `.ci/run` on this machine on 2026-12-23 (commit 2676fae, `signoff run` whole
+on both configurations). Every whole-DAC figure comes from transistor schematics with the drawn
+array extracted (C only) and estimated wire loads between the blocks. The model, the logic bench
+and the flow are not built yet, so their rows (inl, sfdr_nyquist, model_agreement, logic_bench,
+logic_reset, flow_violations and the slack rows) stand in `signoff/pending` with every other open
+item.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| function_tt, function | at most 1 LSB | 0.006 | 0.014 | 0.028 | 0.006 |
-| full_scale | 3.92 to 4.08 mA | 4.0026 | 4.0011 | 4.0024 | 4.0036 |
-| enable_start | at most 1000 ns | 398 | 444 | 372 | 357 |
-| dnl, 2 mismatch samples | at most 0.3 LSB | running (d) | 0.019 / 0.021 (b) | running (d) | running (d) |
-| sfdr near fs/10 | at least 54 dBc | 57.01 (b) | 57.16 (a) | 57.04 (a) | 56.94 (a) |
-| glitch | at most 3 pV*s | 1.15 (c) | 1.67 (a) | 1.40 (a) | 0.74 (a) |
-| power, full-scale tone | at most 35 mW | 20.2 (b) | | | |
-| settling, stretch | at most 2 ns | 1.54 (c) | 2.09 (a), missed | | |
-| SRC dip (glitch bench) | plan: 100 mV | | 13.6 (a) | 17.7 (a) | 14.8 (a) |
-| least cascode V_DS (glitch bench) | plan: V_ov + 0.2 V | 0.86 (c) | 0.42 (a) | 0.51 (a) | 1.30 (a) |
-| VLO ripple, 0 and 255 every period (settle bench) | plan: 30 mV | 22.5 (c) | 42.7 (a), missed | | |
+| function_tt, function | at most 1 LSB | 0.029 | 0.194 | 0.053 | 0.043 |
+| full_scale | 3.92 to 4.08 mA | 4.0041 | 3.9946 | 4.0034 | 4.0047 |
+| enable_start | at most 1000 ns | 459 | 500 | 435 | 411 |
+| dnl, 2 mismatch samples | at most 0.3 LSB | 0.032 / 0.023 | 0.024 / 0.016 | 0.037 / 0.025 | 0.118 / 0.026 |
+| sfdr near fs/10 | at least 54 dBc | 56.76 | 56.75 | 56.80 | 56.79 |
+| glitch | at most 3 pV*s | 0.83 | 1.00 | 0.78 | 0.67 |
+| power, full-scale tone | at most 35 mW | 21.1 | (18.5) | (18.4) | (24.0) |
+| settling, stretch | at most 2 ns | | 2.008, missed | | |
+| vdda_first_off (VDDA up, VDD absent) | at most 7.8 uA | 1.91 | 2.11 | 2.10 | 1.72 |
+| array_dnl (src_array, extracted), 2 samples | at most 0.3 LSB | 0.051 / 0.030 | | | |
+| placement_gradient, placement_bowl (GDS) | below 0.05 LSB, below 1 | 0.0136, 0.298 | | | |
 
-Figures without a mark come from the clean-clone run of `.ci/run` on this machine on 2026-12-23
-(commit 11efae4, the same circuits and benches as now). Marked figures come from other runs of the
-same circuits: (a) `signoff sim signoff/tansy.toml BENCH --corner C --samples 0` on 2026-12-23;
-(b) the first whole `signoff run` on 2026-12-22, which used the KLU solver on every bench (the DNL
-samples now run without it, because its operating point failed on some mismatch samples);
-(c) `signoff sim` at tt on 2026-12-22; (d) the dnl runs of the clean-clone run had not finished when this table was written (each takes more than 48 minutes of one core without KLU). Every figure is from the schematic (transistors with
-estimated wire loads); none is from an extracted layout.
+Power in parentheses is printed but judged at tt only. The glitch bench also prints the switch
+common-source dip (17.0 to 19.9 mV against the plan's 100 mV), the least cascode V_DS (0.41 V at
+ss_hot) and the time constant of the tail after the 127-to-128 step (71 to 87 ps). The settle
+bench reads 24.4 mV of VLO ripple at ss_hot with codes 0 and 255 every period (plan: 30 mV).
+signoff draws the array's mismatch samples at tt alone; `make array-corners` reads 0.025 to 0.059
+LSB at the four corners (`doc/runs/array.md`). The src_array configuration passes DRC and LVS, and
+its planted layout fault fails LVS.
 
 ![Spectrum of the fs/10 tone at tt](doc/plots/sfdr_tt.png)
 
-The spectrum and the transfer plot (`doc/plots/`, drawn by `doc/plots/make_plots.py`) come
-from run (b) and from the convert bench of 2026-12-22 at tt.
+The spectrum and the transfer plot (`doc/plots/`, drawn by `doc/plots/make_plots.py`) come from
+the sfdr and convert runs at tt of the same clean-clone run.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; the project ends
 `SIGNOFF OPEN` until every row of `signoff/pending` is met or shown out of reach.
@@ -85,7 +87,7 @@ Other targets, outside CI:
 | `make gds`, `make layout-plot` | the array's GDS in `build/gds/` and its picture in `doc/plots/` |
 
 `CORNER=ss_hot make` runs the table at another corner. A whole-DAC bench at one corner takes 2 to
-30 minutes of one core (dnl is the longest); the wall times are in `doc/runs/wall_times.md`.
+34 minutes of one core (dnl is the longest); the wall times are in `doc/runs/wall_times.md`.
 
 ## Layout of the project
 

@@ -3,8 +3,8 @@
 tansy-steer converts an 8-bit offset-binary code at 250 MS/s into a differential current of
 4 mA full scale, sunk from two on-chip 50 ohm terminations returned to the analog supply. Every
 figure is intrinsic: the design has no trim and no calibration. Figures below come from
-simulation of the schematic (transistors of the IHP SG13G2 kit, with estimated wire loads); the
-array is not drawn yet, so no figure comes from an extracted layout. Each table names the run that
+simulation of transistor schematics of the IHP SG13G2 kit with the drawn unit array extracted
+(capacitance only) and estimated wire loads between the blocks. Each table names the run that
 made it.
 
 ## Pins
@@ -38,30 +38,30 @@ or EN low the bias clamp holds the sources off, so the DAC stays off when VDDA r
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| function_tt, function | at most 1 LSB | 0.006 | 0.014 | 0.028 | 0.006 |
-| full_scale | 3.92 to 4.08 mA | 4.0026 | 4.0011 | 4.0024 | 4.0036 |
-| enable_start | at most 1000 ns | 398 | 444 | 372 | 357 |
-| dnl, 2 mismatch samples | at most 0.3 LSB | running (d) | 0.019 / 0.021 (b) | running (d) | running (d) |
-| sfdr near fs/10 | at least 54 dBc | 57.01 (b) | 57.16 (a) | 57.04 (a) | 56.94 (a) |
-| glitch | at most 3 pV*s | 1.15 (c) | 1.67 (a) | 1.40 (a) | 0.74 (a) |
-| power, full-scale tone | at most 35 mW | 20.2 (b) | | | |
-| settling, stretch | at most 2 ns | 1.54 (c) | 2.09 (a), missed | | |
-| SRC dip (glitch bench) | plan: 100 mV | | 13.6 (a) | 17.7 (a) | 14.8 (a) |
-| least cascode V_DS (glitch bench) | plan: V_ov + 0.2 V | 0.86 (c) | 0.42 (a) | 0.51 (a) | 1.30 (a) |
-| VLO ripple, 0 and 255 every period (settle bench) | plan: 30 mV | 22.5 (c) | 42.7 (a), missed | | |
+| function_tt, function | at most 1 LSB | 0.029 | 0.194 | 0.053 | 0.043 |
+| full_scale | 3.92 to 4.08 mA | 4.0041 | 3.9946 | 4.0034 | 4.0047 |
+| enable_start | at most 1000 ns | 459 | 500 | 435 | 411 |
+| dnl, 2 mismatch samples | at most 0.3 LSB | 0.032 / 0.023 | 0.024 / 0.016 | 0.037 / 0.025 | 0.118 / 0.026 |
+| sfdr near fs/10 | at least 54 dBc | 56.76 | 56.75 | 56.80 | 56.79 |
+| glitch, 127 to 128 and back | at most 3 pV*s | 0.83 | 1.00 | 0.78 | 0.67 |
+| power, full-scale tone | at most 35 mW | 21.1 | 18.5 | 18.4 | 24.0 |
+| settling, stretch | at most 2 ns | | 2.008, missed | | |
+| output current while VDDA rises with VDD absent | at most 7.8 uA | 1.91 | 2.11 | 2.10 | 1.72 |
+| switch common-source dip (glitch bench) | plan: 100 mV | 18.7 | 17.0 | 19.3 | 19.9 |
+| least cascode V_DS (glitch bench) | plan: V_ov + 0.2 V | 0.85 | 0.41 | 0.51 | 1.29 |
+| VLO ripple, 0 and 255 every period (settle bench) | plan: 30 mV | | 24.4 | | |
 
-Figures without a mark come from the clean-clone run of `.ci/run` on this machine on 2026-12-23
-(commit 11efae4, the same circuits and benches as now). Marked figures come from other runs of the
-same circuits: (a) `signoff sim signoff/tansy.toml BENCH --corner C --samples 0` on 2026-12-23;
-(b) the first whole `signoff run` on 2026-12-22, which used the KLU solver on every bench (the DNL
-samples now run without it, because its operating point failed on some mismatch samples);
-(c) `signoff sim` at tt on 2026-12-22; (d) the dnl runs of the clean-clone run had not finished when this table was written (each takes about 45 minutes of one core without KLU). Every figure is from the schematic (transistors with
-estimated wire loads); none is from an extracted layout.
+Every figure comes from the clean-clone run of `.ci/run` on this machine on 2026-12-23 (commit
+2676fae). Power is judged at tt alone; the other corners are printed. The INL of the dnl record
+(not a row; the INL row stands on the model) is 0.03 to 0.04 LSB at tt and ss_cold, 0.15 to 0.17
+LSB at ss_hot, and 0.036 and 1.25 LSB for the two samples at ff_cold. At ss_hot the gain follows
+VLO, which moves with the switching activity over about 250 ns, because the off switch's gate
+sits close to its threshold there. The first ff_cold sample started from a transient operating
+point that left VLO unsettled. Both are open defects (`doc/failures.md`, `signoff/pending`).
 
-Power from both supplies with the full-scale tone near fs/10 was 17.7 mW at ss_hot, 17.6 mW at
-ss_cold and 23.0 mW at ff_cold (runs (a)); the logic's own power is not yet estimated, because it
-runs in d_cosim and draws no simulated current. The block benches' figures (bias, current path and
-latch timing) are in `doc/runs/`.
+The logic's own power is not yet estimated, because it runs in d_cosim and draws no simulated
+current. The block benches' figures (current path, crossings, latch timing, the array) are in
+`doc/runs/`.
 
 ![Transfer of the convert record at tt](plots/convert_tt.png)
 

@@ -35,6 +35,8 @@ Each failure met while building tansy-steer, with its cause and the fix that wen
 | The VLO shift from idle to full activity is 29.9 mV at ss_hot in the block bench, with a stand-in charge only 1.2 times the 26-device latch's 0.50 pC a period | the follower's V_SG still grows with the activity current, and the bias and VLO power is at 1.95 mW of its 2 mW plan | move part of each falling edge's charge from VLO to VSS in the latch, or spend more follower current |
 | VLO takes about 1 us to settle within 30 mV after EN rises and overshoots by up to 144 mV while VBN ramps | the follower's gate charges through 25.5 kohm into 9.6 pF | the held output current is unaffected; switching in the first microsecond sees a low VLO |
 | Bias start-up 420 to 534 ns in the block bench, above the plan's 500 ns at the hot corners (row 1 us) | VBN drives about 42 pF of unit gates | within the row; the whole-DAC startup bench is the figure that counts |
+| At ss_hot the convert bench reads 0.19 LSB of error that grows with the time each code is read (3.995 mA full scale); the codes read first (0, 255, 1, 254) sit on the line | the switching activity shifts VLO by up to 30 mV with the follower gate's 245 ns time constant, and at 85 C with VDDA 3.0 V the off switch's gate sits only about 0.47 V above COM, so its leakage, and the gain, follow VLO | a wider gate swing (VLO lower) or a faster follower gate; within the function row meanwhile |
+| dnl at ff_cold, sample 1, read INL 1.25 LSB and DNL 0.118 LSB (sample 2: 0.036 and 0.026): the first 16 codes stepped short by up to 0.12 LSB and the error ramped back over the record | KLU's gmin stepping stopped on that sample, and the 300 ns transient operating point that took over left VLO, whose follower gate settles with a 245 ns time constant, short of its level | lengthen the fallback to about 2 us (open) |
 
 ## Layout
 

@@ -66,3 +66,62 @@ latch they missed the agreement and ran slower, so every whole-DAC deck keeps th
 step and `xtrtol` 7. Each deck keeps KLU, which is about a third faster than SPARSE on this
 circuit; its operating point falls back to a transient op where KLU's gmin stepping stops
 (`doc/failures.md`). The first-cut comparison ran on a loaded machine (4 to 8 runs on 8 cores).
+
+## Clean-clone run
+
+`.ci/run` on a fresh clone of commit 2676fae, with an empty HOME and ../shared beside it, on
+2026-12-23 on this 8-core machine (signoff running up to 8 simulations at once): exit 0 after
+3724 s (62 minutes) of wall time. signoff/src_array.toml ended SIGNOFF PASS, signoff/tansy.toml
+SIGNOFF OPEN with every failing item on the pending list. The build, the 151 unit tests and the
+571 checks of the logic smoke test took under 2 minutes. The table is what `.ci/run` printed
+(`benches/wall_times.py`, from each run folder's first and last file); the fault's own folder and
+the convert run inside it are the same run, so the sum counts 4.6 minutes twice.
+
+| configuration | bench | run | wall time (min) |
+|---|---|---|---|
+| src_array | faults | drain_on_next_track | 0.0 |
+| src_array | spec/array | tt_sample_1 | 0.0 |
+| src_array | spec/array | tt_sample_2 | 0.0 |
+| src_array | spec/placement | ff_cold | 0.0 |
+| src_array | spec/placement | ss_cold | 0.0 |
+| src_array | spec/placement | ss_hot | 0.0 |
+| src_array | spec/placement | tt | 0.0 |
+| tansy | faults | swapped_msb_outputs | 4.6 |
+| tansy | faults/swapped_msb_outputs/run/spec/convert | tt | 4.5 |
+| tansy | spec/blk_vdda_ramp | ff_cold | 0.2 |
+| tansy | spec/blk_vdda_ramp | ss_cold | 0.2 |
+| tansy | spec/blk_vdda_ramp | ss_hot | 0.2 |
+| tansy | spec/blk_vdda_ramp | tt | 0.2 |
+| tansy | spec/convert | ff_cold | 4.3 |
+| tansy | spec/convert | ss_cold | 5.2 |
+| tansy | spec/convert | ss_hot | 4.6 |
+| tansy | spec/convert | tt | 5.2 |
+| tansy | spec/dnl | ff_cold_sample_1 | 33.6 |
+| tansy | spec/dnl | ff_cold_sample_2 | 30.7 |
+| tansy | spec/dnl | ss_cold_sample_1 | 26.4 |
+| tansy | spec/dnl | ss_cold_sample_2 | 26.4 |
+| tansy | spec/dnl | ss_hot_sample_1 | 20.7 |
+| tansy | spec/dnl | ss_hot_sample_2 | 20.8 |
+| tansy | spec/dnl | tt_sample_1 | 24.3 |
+| tansy | spec/dnl | tt_sample_2 | 24.3 |
+| tansy | spec/glitch | ff_cold | 2.3 |
+| tansy | spec/glitch | ss_cold | 2.8 |
+| tansy | spec/glitch | ss_hot | 2.3 |
+| tansy | spec/glitch | tt | 2.7 |
+| tansy | spec/settle | ss_hot | 3.0 |
+| tansy | spec/sfdr | ff_cold | 11.5 |
+| tansy | spec/sfdr | ss_cold | 15.0 |
+| tansy | spec/sfdr | ss_hot | 12.2 |
+| tansy | spec/sfdr | tt | 14.0 |
+| tansy | spec/startup | ff_cold | 27.5 |
+| tansy | spec/startup | ss_cold | 11.8 |
+| tansy | spec/startup | ss_hot | 10.9 |
+| tansy | spec/startup | tt | 11.2 |
+| src_array | drc |  | 0.1 |
+| src_array | lvs |  | 0.0 |
+| src_array | pex |  | 0.0 |
+
+The simulations need about 360 core-minutes against the plan's 190: the eight dnl runs take 207
+of them, and startup at ff_cold alone 27.5. On a 2-core machine the whole `.ci/run` would take
+about three hours, beyond CI's 120 minutes, so the budget stays open in `signoff/pending`
+(`ci_time`).
