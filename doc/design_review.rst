@@ -89,8 +89,9 @@ First review
        slow and cold.
      - high
      - latch_drv and clk_drv sized for that case.
-     - Crossing run of the latch bench at ss, -40 C, VDD 1.08 V, VDDA 3.6 V, recorded in
-       ``doc/runs/latch_timing.md``.
+     - ``make latch-timing``, case r10 (ss, -40 C, VDD 1.08 V, VDDA 3.6 V), recorded in
+       ``doc/runs/latch_timing.md``, and the current path at that crossing in
+       ``doc/runs/crossings.md``.
    * - R11
      - Bias headroom at MOS and resistor corners: DREF below V_ov + 0.2 V.
      - high
@@ -104,7 +105,9 @@ First review
      - The bias clamp is on by default (gate pulled up from VDDA) and released only by EN and VDD
        together.
      - ``benches/blk_current.sp`` prints the output current with EN low and with VDD absent,
-       recorded in ``doc/runs/current_path.md``; a VDDA ramp with VDD at 0 is not yet run.
+       recorded in ``doc/runs/current_path.md``; the row ``vdda_first_off`` of ``signoff/tansy.toml``
+       (``benches/blk_vdda_ramp.sp``: VDDA from 0 to 3.6 V in 1 us with VDD at 0, 1.7 to 2.1 uA at
+       every corner) and the crossings in ``doc/runs/crossings.md``.
    * - R13
      - The CI budget had no margin.
      - high
