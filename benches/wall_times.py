@@ -27,10 +27,13 @@ def run_seconds(folder):
 def collect(root):
     """(configuration, bench or fault, run, seconds) for every run folder under root."""
     rows = []
-    for folder in sorted(Path(root).glob("*/**/")):
-        seconds = run_seconds(folder)
-        if seconds is None:
+    folders = sorted(Path(root).glob("*/**/"))
+    runs = {folder for folder in folders if run_seconds(folder) is not None}
+    for folder in folders:
+        # a planted fault's folder holds its own run folder: count the inner run alone
+        if folder not in runs or any(run != folder and folder in run.parents for run in runs):
             continue
+        seconds = run_seconds(folder)
         parts = folder.relative_to(root).parts
         rows.append((parts[0], "/".join(parts[1:-1]), parts[-1], seconds))
     return rows

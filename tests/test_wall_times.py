@@ -45,3 +45,11 @@ def test_a_run_that_ends_before_it_starts_fails(tmp_path):
 
 def test_no_runs_is_an_error(tmp_path):
     assert wall_times.main([str(tmp_path)]) == 1
+
+
+def test_a_fault_folder_around_its_run_counts_once(tmp_path):
+    make_run(tmp_path / "tansy/faults/swapped", 1000, 1300)
+    make_run(tmp_path / "tansy/faults/swapped/run/spec/convert/tt", 1010, 1290)
+    rows = wall_times.collect(tmp_path)
+    assert [(bench, run, value) for _, bench, run, value in rows] == \
+        [("faults/swapped/run/spec/convert", "tt", 280)]

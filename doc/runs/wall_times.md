@@ -75,7 +75,8 @@ circuit; its operating point falls back to a transient op where KLU's gmin stepp
 SIGNOFF OPEN with every failing item on the pending list. The build, the 151 unit tests and the
 571 checks of the logic smoke test took under 2 minutes. The table is what `.ci/run` printed
 (`benches/wall_times.py`, from each run folder's first and last file); the fault's own folder and
-the convert run inside it are the same run, so the sum counts 4.6 minutes twice.
+the convert run inside it are the same run, so that sum counts 4.6 minutes twice (the script
+now counts a run folder inside another once).
 
 | configuration | bench | run | wall time (min) |
 |---|---|---|---|
