@@ -25,8 +25,8 @@ stimuli:
 table: build
 	$(PYTHON) benches/table.py --config $(CONFIG) --corner $(CORNER) $(BENCHES_TT)
 
-# tests, then the whole sign-off
-test: build unit logic-smoke signoff
+# tests, then the whole sign-off (the logic bench and the flow run inside it)
+test: build unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -57,3 +57,6 @@ LATCH_CONFIG := benches/blocks.toml
 include rtl/rtl.mk
 include benches/latch.mk
 include layout/layout.mk
+-include model/model.mk
+-include flow/flow.mk
+-include doc/doc.mk

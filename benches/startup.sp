@@ -14,8 +14,9 @@ set wr_vecnames
 set xtrtol=7
 save v(outp) v(outn) v(clk) v(en)
 * KLU has no absolute pivot tolerance, so its gmin stepping can stop on a tiny pivot at a
-* device-internal node: then take the operating point from a 300 ns transient.
-optran 1 1 1 1n 300n 0
+* device-internal node: then take the operating point from a 2 us transient, long enough for
+* the VLO follower's gate (245 ns) to settle.
+optran 1 1 1 1n 2u 0
 run
 wrdata out.txt v(outp) v(outn) v(clk) v(en)
 .endc

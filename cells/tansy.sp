@@ -6,18 +6,19 @@
 .subckt tansy D0 D1 D2 D3 D4 D5 D6 D7 CLK EN IBIAS OUTP OUTN VTERM VDD VDDA VSS
 
 * bridge timing at the corner, chosen from vdd (1.08 slow, 1.2 typical, 1.32 fast)
-* From the kit's Liberty, sg13g2_dfrbp_1 CLK -> Q into one sg13g2_buf_2 input
-* (2.5 to 2.8 fF), 75 ps clock slew (20-80 % of a 100 ps 10-90 % edge):
-*   typ 1.20 V 25 C:   rise 221.5 ps, fall 203.3 ps, transitions (20-80 %) 26.1 / 20.5 ps
-*   slow 1.08 V 125 C: rise 331.2 ps, fall 307.1 ps, transitions 39.2 / 32.1 ps
-*   fast 1.32 V -40 C: rise 151.8 ps, fall 142.6 ps, transitions 17.9 / 14.6 ps
+* From the routed block (flow bench, doc/runs/flow.md), Liberty corners without derate: the
+* logic's clock port (the CLK pin buffer's output at no load) to the latest of the 30 lines at
+* the block's edge, each line loaded by its routed wire and one sg13g2_buf_2 input:
+*   typ 1.20 V 25 C:   rise 485.7 ps, fall 477.4 ps, transitions (20-80 %) 66.2 / 51.8 ps
+*   slow 1.08 V 125 C: rise 776.2 ps, fall 768.1 ps, transitions 102.4 / 85.0 ps
+*   fast 1.32 V -40 C: rise 316.6 ps, fall 313.5 ps, transitions 42.9 / 35.5 ps
 * The slow figures are at 125 C, so ss_hot (85 C) and ss_cold (-40 C) get a late line.
 * Edges: the 20-80 % transition over 0.6 gives the full ramp of the bridge.
-* Delay: the mean of rise and fall, less half a ramp (the bridge's mid-point lands at
-* clk-to-q) and the 1 ps of the input bridge.
-.param logic_rise = {vdd < 1.14 ? 65p : (vdd > 1.26 ? 30p : 44p)}
-.param logic_fall = {vdd < 1.14 ? 54p : (vdd > 1.26 ? 24p : 34p)}
-.param logic_delay = {vdd < 1.14 ? 288p : (vdd > 1.26 ? 133p : 192p)}
+* Delay: the mean of rise and fall, less half a ramp (the bridge's mid-point lands at the
+* routed arrival) and the 1 ps of the input bridge.
+.param logic_rise = {vdd < 1.14 ? 171p : (vdd > 1.26 ? 71p : 110p)}
+.param logic_fall = {vdd < 1.14 ? 142p : (vdd > 1.26 ? 59p : 86p)}
+.param logic_delay = {vdd < 1.14 ? 693p : (vdd > 1.26 ? 281p : 431p)}
 
 * input pins, one kit gate each
 * sg13g2_buf_1: the pins see a real gate (about 2.5 fF) and edge

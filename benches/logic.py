@@ -1,0 +1,126 @@
+"""tansy logic bench and reset test in Icarus"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = [ROOT / "rtl/tansy_logic.sv", ROOT / "rtl/dec4to15.sv"]
+MODEL = ROOT / "model/tansy_model.sv"
+ORDER_RECORD = ROOT / "doc/runs/q2_order.txt"
+# EN low and high, ns after a CLK rise: each phase of the period, clear of the clock edges
+RESET_PHASES = [(0.3, 2.3), (1.7, 3.7), (2.3, 0.3), (3.7, 1.7)]
+# checks that the stimuli make; fewer means a run stopped early
+LEAST_LOGIC_CHECKS = 2400
+LEAST_RESET_CHECKS = 280
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def run(command, log, timeout=300):
+    """Run one tool with its output in log; a failure, time-out or missing tool raises."""
+    try:
+        with open(log, "w") as stream:
+            result = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT, timeout=timeout)
+    except FileNotFoundError as error:
+        raise BenchError(f"{command[0]} is not installed: {error}") from error
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{command[0]} ran past {timeout} s; see {log}") from error
+    text = Path(log).read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^(FATAL|VVP ERROR)|^ERROR:", text, re.MULTILINE):
+        raise BenchError(f"{command[0]} failed (exit {result.returncode}); see {log}")
+    return text
+
+
+def q2_order(text):
+    """Thermometer index to MSB source, from the Q2 order record."""
+    found = re.search(r"^order p \(thermometer index 0\.\.14 -> MSB source\):((?: +\d+){15})\s*$", text, re.MULTILINE)
+    if not found:
+        raise BenchError("Q2 order record: no line with 15 sources")
+    order = [int(word) for word in found.group(1).split()]
+    if sorted(order) != list(range(15)):
+        raise BenchError(f"Q2 order record: {order} is not a permutation of 0..14")
+    return order
+
+
+def logic_result(text):
+    """Checks and failures of the self-checking bench."""
+    found = re.search(r"^logic: (\d+) checks, (\d+) failures$", text, re.MULTILINE)
+    if not found:
+        raise BenchError("logic bench did not report its checks")
+    checks, failures = int(found.group(1)), int(found.group(2))
+    if checks < LEAST_LOGIC_CHECKS:
+        raise BenchError(f"logic bench made {checks} checks, fewer than {LEAST_LOGIC_CHECKS}")
+    return failures
+
+
+def reset_result(text):
+    """Unknown output samples after reset; the run must have started from unknown outputs."""
+    found = re.search(r"^reset: (\d+) checks, (\d+) unknown, (\d+) unknown before reset$", text, re.MULTILINE)
+    if not found:
+        raise BenchError("reset test did not report its checks")
+    checks, unknown, before = (int(group) for group in found.groups())
+    if checks < LEAST_RESET_CHECKS:
+        raise BenchError(f"reset test made {checks} checks, fewer than {LEAST_RESET_CHECKS}")
+    if before == 0:
+        raise BenchError("reset test: the outputs were known before reset, so the start was not unknown")
+    return unknown
+
+
+def bench(work):
+    for path in [*RTL, MODEL, ORDER_RECORD]:
+        if not path.is_file():
+            raise BenchError(f"{path.relative_to(ROOT)} is missing")
+
+    # Write the Q2 order for the bench
+    order_file = work / "order.txt"
+    order_file.write_text("\n".join(map(str, q2_order(ORDER_RECORD.read_text()))) + "\n")
+
+    # Run the self-checking bench around the model
+    print("logic: compiling the logic bench", flush=True)
+    sources = [str(path) for path in RTL]
+    run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "rtl"), "-s", "tb_logic", "-o", str(work / "tb_logic.vvp"),
+         *sources, str(MODEL), str(ROOT / "tests/logic/tb_logic.sv")], work / "tb_logic_compile.log")
+    text = run(["vvp", "-n", str(work / "tb_logic.vvp"), f"+order={order_file}"], work / "tb_logic.log")
+    failures = logic_result(text)
+    print(f"logic: bench done, {failures} failures", flush=True)
+
+    # Run the reset test with EN moving at each phase of the period
+    run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "rtl"), "-s", "tb_reset", "-o", str(work / "tb_reset.vvp"),
+         *sources, str(ROOT / "tests/logic/tb_reset.sv")], work / "tb_reset_compile.log")
+    unknown = 0
+    for low, high in RESET_PHASES:
+        text = run(["vvp", "-n", str(work / "tb_reset.vvp"), f"+low={low}", f"+high={high}"],
+                   work / f"tb_reset_{low}_{high}.log")
+        count = reset_result(text)
+        print(f"logic: reset with EN low at {low} ns and high at {high} ns, {count} unknown", flush=True)
+        unknown += count
+    return {"failures": failures, "unknown_outputs": unknown}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--work", type=Path, help="run folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    work = args.work or (Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else None)
+    if work is None:
+        parser.error("give --work or run under signoff")
+    work = work.resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    try:
+        figures = bench(work)
+    except (BenchError, OSError) as error:
+        print(f"logic: FAILED: {error}", flush=True)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

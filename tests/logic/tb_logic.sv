@@ -1,0 +1,192 @@
+// Logic and model self-checking bench
+`timescale 1ns / 1ps
+
+module tb_logic;
+
+  localparam realtime PERIOD = 4.0;
+  localparam realtime GUARD = 0.2;
+  localparam int SWITCHED = 30;
+  localparam real UNIT = 15.69e-6;
+  localparam real TOLERANCE = 1e-3 * UNIT;
+
+  logic        clk = 1'b0;
+  logic        en = 1'bx;
+  logic [7:0]  data = 8'bx;
+  logic [29:0] out_vec;
+  real         v_outp, v_outn, i_diff;
+
+  tansy_logic dut (.in_vec({en, clk, data}), .out_vec(out_vec));
+  tansy_model model (.clk(clk), .en(en), .tm(out_vec[29:15]), .tl(out_vec[14:0]),
+                     .v_outp(v_outp), .v_outn(v_outn), .i_diff(i_diff));
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // Q2 order from its record; nominal source currents
+  int  order [15];
+  real current [SWITCHED];
+  int  checks = 0, failures = 0;
+
+  task automatic read_order(input string path);
+    int file, count;
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "logic: cannot open order file %0s", path);
+    for (count = 0; count < 15 && $fscanf(file, "%d", order[count]) == 1; count++);
+    $fclose(file);
+    if (count != 15) $fatal(1, "logic: order file %0s holds %0d entries, not 15", path, count);
+  endtask
+
+  // Lines {tm, tl} for one code: MSB thermometer index i drives source order[i]
+  function automatic logic [29:0] lines_of(input logic [7:0] code);
+    logic [14:0] msb, lsb;
+    msb = '0;
+    lsb = '0;
+    for (int index = 0; index < 15; index++) begin
+      if (code[7:4] > index) msb[order[index]] = 1'b1;
+      if (code[3:0] > index) lsb[index] = 1'b1;
+    end
+    return {msb, lsb};
+  endfunction
+
+  // Differential current of the switch state: tm[k] is source k, tl[k] is source 15 + k
+  function automatic real current_of(input logic [29:0] lines);
+    real sum;
+    sum = 0.0;
+    for (int k = 0; k < 15; k++) begin
+      sum += lines[15 + k] ? current[k] : -current[k];
+      sum += lines[k] ? current[15 + k] : -current[15 + k];
+    end
+    return sum;
+  endfunction
+
+  // Reference pipeline: input register, output register, switches
+  logic [7:0] reference_code = 8'd0;
+  logic [7:0] reference_lines = 8'd0;
+  logic [7:0] reference_switches = 8'd0;
+  int         rises_enabled = 0;
+
+  always @(posedge clk) begin
+    if (en !== 1'b1) begin
+      reference_lines <= 8'd0;
+      reference_code <= 8'd0;
+    end else begin
+      // reset releases on the second rise after EN rises; the third samples D
+      reference_lines <= (rises_enabled >= 2) ? reference_code : 8'd0;
+      reference_code <= (rises_enabled >= 2) ? data : 8'd0;
+      rises_enabled <= rises_enabled + 1;
+    end
+  end
+
+  always @(negedge en) begin
+    reference_lines <= 8'd0;
+    reference_code <= 8'd0;
+    rises_enabled <= 0;
+  end
+
+  always @(negedge clk) reference_switches <= reference_lines;
+
+  task automatic fail(input string what);
+    failures++;
+    if (failures <= 20) $display("logic: FAIL at %0.3f ns: %0s", $realtime, what);
+  endtask
+
+  // Check the lines before each CLK fall, and the current before and after it
+  task automatic check_current(input string when);
+    real want;
+    want = (en === 1'b1) ? current_of(lines_of(reference_switches)) : 0.0;
+    checks++;
+    if (!(i_diff > want - TOLERANCE && i_diff < want + TOLERANCE))
+      fail($sformatf("i_diff %.4f uA %0s the fall, want %.4f uA (code %0d, EN %b)",
+                     i_diff * 1e6, when, want * 1e6, reference_switches, en));
+  endtask
+
+  initial begin
+    @(posedge clk);
+    forever begin
+      #(PERIOD / 2 - GUARD);
+      checks++;
+      if (out_vec !== lines_of(reference_lines))
+        fail($sformatf("lines %b, want %b (code %0d)", out_vec, lines_of(reference_lines), reference_lines));
+      check_current("before");
+      #(2 * GUARD);
+      check_current("after");
+      @(posedge clk);
+    end
+  end
+
+  // Stimulus: one code a period, set at the CLK fall
+  task automatic code(input logic [7:0] value);
+    @(negedge clk);
+    data = value;
+  endtask
+
+  task automatic enable_at(input logic level, input realtime after_rise);
+    @(posedge clk);
+    #(after_rise);
+    en = level;
+  endtask
+
+  initial begin
+    string path;
+    int seed;
+
+    if (!$value$plusargs("order=%s", path)) $fatal(1, "logic: needs +order=FILE");
+    read_order(path);
+    for (int k = 0; k < SWITCHED; k++) current[k] = (k < 15) ? 16 * UNIT : UNIT;
+
+    // Draw the same codes in every run
+    seed = 20240613;
+
+    // Start from unknown state, EN low, then high at a CLK fall
+    $display("logic: reset from unknown state");
+    enable_at(1'b0, 1.0);
+    repeat (3) code(8'd0);
+    @(negedge clk);
+    en = 1'b1;
+    repeat (3) code(8'd0);
+
+    // Every code up and down
+    $display("logic: every code, 0 to 255 and back");
+    for (int value = 0; value < 256; value++) code(8'(value));
+    for (int value = 255; value >= 0; value--) code(8'(value));
+
+    // Each nibble carry both ways, and full-scale steps
+    $display("logic: carries and full-scale steps");
+    for (int m = 0; m < 15; m++) begin
+      code(8'(16 * m + 15));
+      code(8'(16 * m + 16));
+      code(8'(16 * m + 15));
+    end
+    repeat (3) begin
+      code(8'd0);
+      code(8'd255);
+    end
+
+    // EN falls while CLK is high and rises while CLK is low, then the reverse
+    $display("logic: EN falling and rising mid-stream");
+    fork
+      for (int n = 0; n < 24; n++) code(8'($random(seed)));
+      begin
+        enable_at(1'b0, 0.9);
+        repeat (3) @(posedge clk);
+        enable_at(1'b1, 2.7);
+      end
+    join
+    fork
+      for (int n = 0; n < 24; n++) code(8'($random(seed)));
+      begin
+        enable_at(1'b0, 3.1);
+        repeat (2) @(posedge clk);
+        enable_at(1'b1, 1.3);
+      end
+    join
+
+    // Random codes
+    $display("logic: 200 random codes");
+    for (int n = 0; n < 200; n++) code(8'($random(seed)));
+    repeat (3) code(8'd128);
+
+    $display("logic: %0d checks, %0d failures", checks, failures);
+    $finish(0);
+  end
+
+endmodule

@@ -35,7 +35,7 @@ Each failure met while building tansy-steer, with its cause and the fix that wen
 | The VLO shift from idle to full activity is 29.9 mV at ss_hot in the block bench, with a stand-in charge only 1.2 times the 26-device latch's 0.50 pC a period | the follower's V_SG still grows with the activity current, and the bias and VLO power is at 1.95 mW of its 2 mW plan | move part of each falling edge's charge from VLO to VSS in the latch, or spend more follower current |
 | VLO takes about 1 us to settle within 30 mV after EN rises and overshoots by up to 144 mV while VBN ramps | the follower's gate charges through 25.5 kohm into 9.6 pF | the held output current is unaffected; switching in the first microsecond sees a low VLO |
 | Bias start-up 420 to 534 ns in the block bench, above the plan's 500 ns at the hot corners (row 1 us) | VBN drives about 42 pF of unit gates | within the row; the whole-DAC startup bench is the figure that counts |
-| At ss_hot the convert bench reads 0.19 LSB of error that grows with the time each code is read (3.995 mA full scale); the codes read first (0, 255, 1, 254) sit on the line | the switching activity shifts VLO by up to 30 mV with the follower gate's 245 ns time constant, and at 85 C with VDDA 3.0 V the off switch's gate sits only about 0.47 V above COM, so its leakage, and the gain, follow VLO | a wider gate swing (VLO lower) or a faster follower gate; within the function row meanwhile |
+| At ss_hot the convert bench reads 0.19 LSB of error that grows with the time each code is read (3.995 mA full scale); the codes read first (0, 255, 1, 254) sit on the line | the .nodeset of the fixture did not hold: the operating point still put every master at its metastable balance (M and MB at 1.33 V, both switch gates at VDDA), the latches resolved about 10 ns into the run, and the kick pulled VBN down 0.65 mV, which recovered over about 200 ns and raised every unit current by 0.16 % while the codes were read; VLO and the off switch play no part (the off MSB switch leaks 0.6 nA at ss_hot) | the fixture holds the latch nodes with .ic: VBN stays within 10 uV of its operating point, and convert reads 0.050 LSB at ss_hot |
 | dnl at ff_cold, sample 1, read INL 1.25 LSB and DNL 0.118 LSB (sample 2: 0.036 and 0.026): the first 16 codes stepped short by up to 0.12 LSB and the error ramped back over the record | KLU's gmin stepping stopped on that sample, and the 300 ns transient operating point that took over left VLO, whose follower gate settles with a 245 ns time constant, short of its level | lengthen the fallback to about 2 us (open) |
 
 ## Layout
@@ -67,5 +67,5 @@ Each failure met while building tansy-steer, with its cause and the fix that wen
 | A PMOS clamp on the IBIAS pin, tried as the cure for the above, moved VBC by 150 mV | its drain-to-well junction was forward biased while the pin sat below VDDA | the clamp was dropped: the pin's excursions were not the cause |
 | The first whole-DAC EN-cycle run found no restart | its level windows were one period late, so code 200 was read where the record held code 0 | windows placed from the record's switching instants |
 | The whole-DAC decks stopped in their operating point at tt with `optran 0 0 0 1n 300n 0` (transient op alone), after the 26-device latch and the new bias went in | XSPICE runs the analog operating point a second time once the logic's outputs are known, and the second transient op ran into a singular matrix at an internal node of the bias resistor | the usual Newton, gmin and source stepping first, the transient op only as the last resort |
-| With the 26-device latch, the static benches' coarse settings (250 ps largest step, `xtrtol` 20, trap or gear) read levels 0.009 to 0.013 LSB and the start-up 6 to 13 ns away from the 50 ps settings, and ran slower (convert at tt: 8.5 to 9.8 min against 6.1 min) | after a long quiet step the next latch edge needs many more Newton iterations and rejected steps; on the first cut's latch the same settings had agreed within 0.0008 LSB and run 2.3 times faster | every whole-DAC deck keeps the 50 ps largest step and `xtrtol` 7 |
+| With the 26-device latch, the static benches' coarse settings (250 ps largest step, `xtrtol` 20, trap or gear) read levels 0.009 to 0.013 LSB and the start-up 6 to 13 ns away from the 50 ps settings, and ran slower (convert at tt: 8.5 to 9.8 min against 6.1 min) | the latches resolving from their metastable start (row above) at a moment and into states that the step size decided; with the latches held by .ic, convert at tt with trap, 250 ps and `xtrtol` 20 reads err_lsb 0.0285 against 0.0290 and runs 3.1 times faster | convert takes the coarse settings; see doc/runs/wall_times.md for the other static benches |
 | convert read 0.76 LSB of error and 3.976 mA of full scale at ff_cold (0.04 LSB and 4.005 mA once mended); codes 0 and 255, read first, sat away from the rest | the operating point left every opaque master at its metastable balance, so the output stages poured about 1.8 mA of crowbar current into VLO, and the follower's gate (25.5 kohm, 9.6 pF) took hundreds of ns to recover while the first codes were read | the fixture sets each latch to code 0 with `.nodeset`, as the logic's outputs start |

@@ -1,0 +1,102 @@
+# Logic flow: tansy_logic through the stock OpenROAD flow
+
+The logic is placed and routed by the kit's stock OpenROAD flow scripts (platform ihp-sg13g2) from
+`flow/config.mk` and the constraints in `flow/tansy_logic.sdc`. The flow bench then reads the
+routed block in one OpenROAD session: the flow's own RCX parasitics, every clock path propagated,
+the slow, fast and typical Liberty corners. The figures below come from the extracted layout of
+the routed block, not from SPICE.
+
+Run 2026-12-23 with `make flow-plot` (`python3 benches/flow.py --work build/flow --plot
+doc/plots/tansy_logic_layout.png`), OpenROAD 26Q2 and Yosys 0.69 on this machine, 2 cores. The
+same figures were printed by `signoff sim signoff/tansy.toml flow --corner tt --samples 0` on the
+same day; the flow takes no SPICE corner, so tt only names the run.
+
+## Constraints
+
+The registers launch on the CLK rise and the latches of latch_drv take the lines on the CLK fall,
+half a period later. The SDC holds the lines to the latch timing record, so you need to change
+both together. A test (tests/test_flow.py) fails when they differ.
+
+| item | value | source |
+|---|---|---|
+| clock period | 4.0 ns | 250 MS/s |
+| latch setup before the CLK fall | 460 ps | latch timing record, ss_hot, worst of the three cases |
+| margin on setup | 300 ps | architecture, timing budget of the switch path (R16) |
+| line driver sg13g2_buf_2 into the latch input | 150 ps | slow Liberty at 20 fF (latch input and wire, estimate) |
+| lines due before the CLK fall | 910 ps | the three rows above |
+| latch hold after the CLK fall | 936 ps | latch timing record, ss_hot |
+| CLK pin buffer sg13g2_buf_1 (source latency) | 105 ps slow, 54 ps fast | Liberty at no load and 75 ps input slew; the driving cell adds its real load |
+| derate | 0.95 early, 1.05 late | cells and wires, both corners |
+
+The required time of the lines counts from the CLK fall at the IP's pin (a virtual clock), while
+the registers' clock carries the pin buffer as source latency. D and EN change at the CLK fall,
+behind their own pin buffers.
+
+## Results
+
+| figure | value | row |
+|---|---|---|
+| violations | 0 | flow_violations |
+| setup slack, slow, derated | 0.170 ns | setup_slow |
+| hold slack, slow, derated | 0.298 ns | hold_slow |
+| setup slack, fast, derated | 0.653 ns | setup_fast |
+| hold slack, fast, derated | 0.125 ns | hold_fast |
+| logic power, k = 13 tone, typical | 0.918 mW | logic_power (2 mW budget) |
+
+Violations add four counts, each 0 in this run: KLayout DRC of the final GDS with the platform's
+full deck (sg13g2_maximal), the detailed router's own DRC report, antenna nets (check_antennas),
+and signal nets without wires. The deck runs with its global density rules off. Those rules judge
+a whole chip (for example Metal1 at 35 to 60 % of the die): the 124 um block failed 15 of them
+without metal fill and 13 with the flow's fill. They are left to chip assembly.
+
+The worst setup path runs from an output register to its line: 0.17 ns at slow is its slack
+after the 910 ps that the lines must leave before the CLK fall. The worst hold path is the reset
+synchroniser's second stage at fast (enable_sync[0] to enable_sync[1]).
+
+Power comes from report_power at the typical corner with the activity of a VCD. The VCD is
+recorded from the routed netlist (Icarus with the kit's cell models, no delays) over one 128-period
+record of the k = 13 tone, after one period that settles the pipeline. The same run checks every
+line against the Q2 order (259 checks, no mismatch). The block holds 40 registers, 47 gates and
+inverters, 9 clock buffers and 19 buffers from port buffering and timing repair on a 124.35 um square die. Most of the
+power is the registers' internal power (0.69 mW).
+
+The routed layout, from the flow's own picture (`make flow-plot`): the lines leave at the top, the
+inputs enter at the bottom.
+
+![routed tansy_logic](../plots/tansy_logic_layout.png)
+
+## Bridge delays
+
+cells/tansy.sp gives the d_cosim bridges the routed block's timing at each corner. The delays
+run from the logic's clock port (the CLK pin buffer's output at no load) to the latest of the 30
+lines at the block's edge, without derate. Transitions are 20 to 80 %, the worst of the 30 lines.
+
+| corner | CLK to line, rise | CLK to line, fall | transition, rise | transition, fall | logic_delay | logic_rise | logic_fall |
+|---|---|---|---|---|---|---|---|
+| slow 1.08 V 125 C | 776.2 ps | 768.1 ps | 102.4 ps | 85.0 ps | 693 ps | 171 ps | 142 ps |
+| typical 1.20 V 25 C | 485.7 ps | 477.4 ps | 66.2 ps | 51.8 ps | 431 ps | 110 ps | 86 ps |
+| fast 1.32 V -40 C | 316.6 ps | 313.5 ps | 42.9 ps | 35.5 ps | 281 ps | 71 ps | 59 ps |
+
+The bridge's ramp is the transition over 0.6. logic_delay is the mean of the rise and fall delays,
+less half a ramp and the 1 ps of the input bridge. The slow Liberty is at 125 C, so ss_hot (85 C)
+gets lines that are late by a few per cent.
+
+## Cost
+
+| step | wall time |
+|---|---|
+| the stock flow, synthesis to final report | 49 s |
+| KLayout DRC, full deck | 36 s |
+| tone run and the report session | 1 s |
+| flow bench in all | 87 s (96 s of CPU) |
+| logic bench and reset test | 1 s |
+
+## Not run
+
+- The whole-DAC benches have not been run with these bridge delays. They put the lines about 0.4 ns
+  later than the earlier figures from the flop's clock-to-output alone (0.29 ns slow), because the
+  clock tree and the routed line wire are now counted.
+- LVS of the routed block was not run: the flow's `make lvs` fails as installed.
+- The routed netlist was simulated without delays (for activity and function only). No SDF
+  simulation was run.
+- The line driver's 150 ps rests on an estimated load of 20 fF, not on an extracted wire.
