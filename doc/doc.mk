@@ -1,0 +1,20 @@
+# Datasheet plots and the output noise estimate, included by the Makefile
+
+NOISE_CORNERS := tt ss_hot
+PLOTS_ROOT ?= build/signoff/tansy
+PLOTS_RUN ?= signoff run in $(PLOTS_ROOT)
+PLOTS_PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,$(PYTHON))
+
+.PHONY: noise plots
+
+# .noise of the current path at code 128, one corner a run, outside CI
+noise: build/gds/src_array.gds
+	for corner in $(NOISE_CORNERS); do \
+	  signoff sim benches/noise.toml noise_rppd noise --corner $$corner --samples 0 --out build/noise/$$corner || exit 1; \
+	done
+	$(PYTHON) benches/noise.py record --out doc/runs/noise.md --command "make noise" \
+	  $(foreach corner,$(NOISE_CORNERS),$(corner)=build/noise/$(corner))
+
+# typical curves from the run folders of one signoff run, and the array's picture
+plots: layout-plot
+	$(PLOTS_PYTHON) doc/plots/make_plots.py $(PLOTS_ROOT) --run "$(PLOTS_RUN)"
