@@ -4,14 +4,15 @@ tansy static linearity, all 256 codes
 .include $ROOT/benches/dac_fixture.sp
 .include $ROOT/build/stimuli/dnl.inc
 
-.options klu
+* settled levels only: trap with xtrtol 20 reads dnl_lsb within 0.0002 LSB of gear (tt)
+.options klu method=trap
 .tran 50p {t_stop} 0 50p
 .control
 set wr_singlescale
 set wr_vecnames
 * The logic's bridges would cut trtol to 1 and the run would take three times as long;
 * breakpoints at every bridge edge keep the events exact.
-set xtrtol=7
+set xtrtol=20
 save v(outp) v(outn) v(clk)
 * KLU has no absolute pivot tolerance, so its gmin stepping can stop on a tiny pivot at a
 * device-internal node: then take the operating point from a 2 us transient, long enough for

@@ -4,7 +4,8 @@ tansy SFDR and power with a full-scale tone near fs/10
 .include $ROOT/benches/dac_fixture.sp
 .include $ROOT/build/stimuli/sfdr13.inc
 
-.options klu
+* trap reads SFDR within 0.03 dB of gear, the same worst spur, and power within 0.03 % (tt)
+.options klu method=trap
 .tran 50p {t_stop} 0 50p
 .control
 set wr_singlescale

@@ -69,7 +69,9 @@ First review
      - The power row missed the logic, which draws no current in d_cosim.
      - medium
      - The flow bench prints the routed logic's power and a goal bounds the sum.
-     - Later (flow bench and its goal); pending.
+     - The ``flow`` command prints ``logic_power_mw`` (0.92 mW, routed, typical Liberty, k = 13
+       tone activity) under the row ``logic_power`` (2 mW), and the goal ``total_power_mw``
+       adds it to the transistors' ``sfdr.power_mw`` against 35 mW (``doc/runs/flow.md``).
    * - R8
      - An LSB row outside the Q2 array sits 9.5 pitches from the centroid: carry DNL 0.18 LSB
        under a 2 % gradient.
@@ -185,9 +187,10 @@ short decks (clk_drv alone, one latch_drv behind it) and by rerunning the placem
        static benches on a 250 ps step with trap and ``xtrtol`` 20 once they agree with the
        50 ps settings within 0.005 LSB.
      - ``make cost`` (``benches/cost.py``) and the clean-clone run, recorded in
-       ``doc/runs/wall_times.md`` with the settings comparison at tt: the coarse settings missed
-       the 0.005 LSB agreement on the 26-device latch and were not taken, and the measured sum
-       stays above 190 core-minutes (pending row ``ci_time``).
+       ``doc/runs/wall_times.md`` with the settings comparison at tt. Once the fixture held the
+       latches with ``.ic``, convert took the 250 ps trap settings (3.1 times faster), dnl trap
+       with ``xtrtol`` 20 at 50 ps (1.7 times), and sfdr trap (1.6 times); startup and glitch
+       missed the agreement and keep gear. The measured sum is in the pending row ``ci_time``.
    * - R15
      - The CLK-to-crossing budget of 0.8 ns at ss_hot was tighter than needed and paid from
        setup margin: clk_drv alone takes 0.84 ns there.
@@ -203,8 +206,10 @@ short decks (clk_drv alone, one latch_drv behind it) and by rerunning the placem
      - high
      - Output delay is the worst recorded latch setup plus 300 ps, referred to the CLK fall,
        with the pin buffer counted as clock source latency.
-     - Next step: the flow script and a test that holds its SDC figure to the latch timing
-       record (pending row ``flow``).
+     - ``flow/tansy_logic.sdc`` asks the lines 910 ps before the CLK fall (460 ps setup, 300 ps,
+       150 ps for the line driver) with the pin buffer as source latency; ``tests/test_flow.py``
+       holds it to ``doc/runs/latch_timing.md``; the flow reads setup slack 0.170 ns slow and
+       0.653 ns fast with the 5 % derate (``doc/runs/flow.md``).
    * - R17
      - A planted layout fault of one quadrant left unmirrored draws the same map, because each
        quadrant is its own mirror image, and no single sub-quadrant slip leaves the placement

@@ -1,0 +1,1 @@
+"""tansy-steer real-number model and its parameters"""
