@@ -57,6 +57,6 @@ LATCH_CONFIG := benches/blocks.toml
 include rtl/rtl.mk
 include benches/latch.mk
 include layout/layout.mk
--include model/model.mk
--include flow/flow.mk
--include doc/doc.mk
+include model/model.mk
+include flow/flow.mk
+include doc/doc.mk
