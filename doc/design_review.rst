@@ -226,5 +226,8 @@ short decks (clk_drv alone, one latch_drv behind it) and by rerunning the placem
      - medium
      - Keep the locked row and add a goal on the circuit part of the spectrum: both spectra
        less the ideal record's complex spectrum, largest spurs on the same bins within 3 dB.
-     - Next step: the model command and the sfdr command's circuit-spur figures with their goal
-       (pending row ``model``).
+     - The sfdr command runs the model on the k = 13 record at its corner and prints
+       ``circuit_spur_dbc``, ``model_spur_dbc`` and ``spur_gap_db`` (1.52 dB at tt, signoff sim);
+       the stretch row ``circuit_spur_gap`` and its goal hold it within 3 dB. The planted fault
+       ``lsb_slave_load`` (LSB slave dummy load 45 for 4.5) skews the LSB switches by about
+       300 ps and takes ``sfdr_nyquist`` below 50 dBc at tt.

@@ -69,3 +69,15 @@ Each failure met while building tansy-steer, with its cause and the fix that wen
 | The whole-DAC decks stopped in their operating point at tt with `optran 0 0 0 1n 300n 0` (transient op alone), after the 26-device latch and the new bias went in | XSPICE runs the analog operating point a second time once the logic's outputs are known, and the second transient op ran into a singular matrix at an internal node of the bias resistor | the usual Newton, gmin and source stepping first, the transient op only as the last resort |
 | With the 26-device latch, the static benches' coarse settings (250 ps largest step, `xtrtol` 20, trap or gear) read levels 0.009 to 0.013 LSB and the start-up 6 to 13 ns away from the 50 ps settings, and ran slower (convert at tt: 8.5 to 9.8 min against 6.1 min) | the latches resolving from their metastable start (row above) at a moment and into states that the step size decided; with the latches held by .ic, convert at tt with trap, 250 ps and `xtrtol` 20 reads err_lsb 0.0285 against 0.0290 and runs 3.1 times faster | convert takes the coarse settings; see doc/runs/wall_times.md for the other static benches |
 | convert read 0.76 LSB of error and 3.976 mA of full scale at ff_cold (0.04 LSB and 4.005 mA once mended); codes 0 and 255, read first, sat away from the rest | the operating point left every opaque master at its metastable balance, so the output stages poured about 1.8 mA of crowbar current into VLO, and the follower's gate (25.5 kohm, 9.6 pF) took hundreds of ns to recover while the first codes were read | the fixture sets each latch to code 0 with `.nodeset`, as the logic's outputs start |
+| 77 warnings reading the flow's SPEF and 10 partly unannotated drivers; slow setup read 0.15 ns where it was 0.08 ns | the clock tree is named after port `in_vec[8]`; the SPEF writer escapes the brackets and its reader then misses those cells | the tree's cells and nets are renamed in `POST_CTS_TCL`, and the flow command fails on any unannotated driver |
+| Slow setup slack only 0.08 ns on the lines | the flow's output port buffers sat in series with the line drivers of `cells/tansy.sp`, 0.13 ns | `BUFFER_PORTS_ARGS = -inputs`: 0.17 ns |
+| KLayout DRC found 15 errors in the routed logic, 13 of them density with the flow's metal fill | whole-chip density rules applied to a 124 um block | block DRC with `densityRules=false`; density is left to chip assembly |
+| The CLK pin buffer was counted twice in the first SDC, 0.04 ns too late | the source latency was taken at 5 fF and `set_driving_cell` added the load-dependent part again | latency at no load (105 ps slow, 54 ps fast); the driving cell adds the real load |
+| `.noise` ran nothing and gave no error | ngspice runs noise only when the input source has an AC magnitude | IBIAS carries `ac 1`, and a missing record fails the noise script |
+| In the noise deck every master sat at its balance (1.44 V on both nodes) with 13.6 mA from VDDA | Newton stopped within 100 iterations and gmin stepping drops the nodesets | `itl1=500 gminsteps=0`; the script fails on gmin stepping, a transient operating point, or any gate more than 2 % of the swing off its level |
+| ngspice's per-device noise total was wrong for the kit's compiled models, and the MOS lists two generators both named flicker | a fault of ngspice 45 with OSDI models | the noise script sums the single generators and checks that they add up to the circuit total |
+| Icarus 13 took the first item of a `case` on a string and printed `VVP ERROR %cmp/u`, so the model's parameter file was not read | a limit of Icarus | an if-chain of string compares; a fourth field that must stay empty catches trailing garbage such as `2.5e-4x` |
+| The first 1000-draw model run took 30 s for the tone | one process a source, two exp() per event, and the RTL decoders in every draw | exponential steps with precomputed factors and a decode table: 17 s |
+| The model's coarse output grid read the circuit spur 0.7 dB low | straight lines across the exponential tail shorten the apparent skew | the single-run comparison in the sfdr command runs the model with `+fine_grid` |
+| The model switching deck stopped with a singular matrix at a slave tail node and at the array dummies' internal nodes (ff_cold) | a node floats while CKB is low, and KLU has no pivot floor | `.ic` on the slave, master and clock nodes and `rshunt=1e12` in that deck, and the sparse solver as fallback when KLU still fails (ss_cold sample 1) |
+| `import model` in the unit tests found the command script `benches/model.py` | other tests put `benches/` on the path | the script is `benches/model_command.py` |

@@ -67,6 +67,39 @@ step and `xtrtol` 7. Each deck keeps KLU, which is about a third faster than SPA
 circuit; its operating point falls back to a transient op where KLU's gmin stepping stops
 (`doc/failures.md`). The first-cut comparison ran on a loaded machine (4 to 8 runs on 8 cores).
 
+## Settings once the latches start held
+
+The runs above were made while the fixture's `.nodeset` still let the operating point put every
+latch at its metastable balance, so the latches resolved about 10 ns into each run at a moment
+that the step size decided (`doc/failures.md`). With the latch nodes held by `.ic`, the
+comparison was run again at tt with no mismatch (`signoff sim` of copies of the decks, 2026-12-23,
+4 to 6 runs sharing the 8 cores, transistors with the extracted array). Times are ngspice's
+transient analysis time of each run.
+
+| deck | settings | figure | transient (s) | against gear, 50 ps, `xtrtol` 7 | taken |
+|---|---|---|---|---|---|
+| convert | gear, 50 ps, `xtrtol` 7 | err_lsb 0.02904 | 268 | reference | |
+| convert | trap, 250 ps, `xtrtol` 20 | err_lsb 0.02852 | 86 | figure within 0.0005 LSB, levels within 0.0093 LSB | yes |
+| convert | trap, 50 ps, `xtrtol` 20 | err_lsb 0.02652 | 153 | levels within 0.0043 LSB | |
+| convert | gear, 250 ps, `xtrtol` 20 | err_lsb 0.06190 | 119 | missed (levels 0.037 LSB) | |
+| dnl | gear, 50 ps, `xtrtol` 7 | dnl_lsb 0.00275 | 1336 | reference | |
+| dnl | trap, 250 ps, `xtrtol` 20 | dnl_lsb 0.00782 | 482 | missed by 0.0001 LSB (0.0051) | |
+| dnl | trap, 50 ps, `xtrtol` 20 | dnl_lsb 0.00264 | 776 | within 0.0002 LSB, levels within 0.0015 LSB | yes |
+| dnl | trap, 100 ps, `xtrtol` 20 | dnl_lsb 0.00337 | 1271 | slower | |
+| startup | gear, 50 ps, `xtrtol` 7 | start_ns 459.05 | 1142 | reference | kept |
+| startup | trap, 250 ps, `xtrtol` 20 | start_ns 471.84 | 245 | missed (12.8 ns) | |
+| startup | trap, 50 ps, `xtrtol` 20 | start_ns 456.69 | 672 | missed (2.4 ns) | |
+| startup | gear, 50 ps, `xtrtol` 20 | start_ns 459.06 | 1171 | within 0.01 ns, no faster | |
+| sfdr | gear, 50 ps, `xtrtol` 7 | sfdr_dbc 56.724, power 21.105 mW | 753 | reference | |
+| sfdr | trap, 50 ps, `xtrtol` 7 | sfdr_dbc 56.752, power 21.111 mW | 482 | within 0.03 dB, same worst spur (bin 29) | yes |
+| glitch | gear, 50 ps, `xtrtol` 7 | glitch_pvs 0.832, tail 75 ps | 142 | reference | kept |
+| glitch | trap, 50 ps, `xtrtol` 7 | glitch_pvs 0.945, tail 95 ps | 95 | missed (14 %) | |
+
+On a 120 ns slice of dnl (`v_*` decks, tt) the device evaluation took 88 % of the transient
+time, at 3.7 Newton iterations a point; trap cut the points 1.3 times, `xtrtol` 20 1.33 times and
+`reltol` 2e-3 1.24 times, while a 100 ps largest step raised the iterations a point and ran
+slower.
+
 ## Clean-clone run
 
 `.ci/run` on a fresh clone of commit 2676fae, with an empty HOME and ../shared beside it, on
