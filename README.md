@@ -74,7 +74,7 @@ The two commands are:
 | command | what it does |
 |---|---|
 | `make` | builds the gm/ID tables, the logic, the stimulus records and the array's GDS, then runs the whole DAC at tt, one bench a core side by side, and prints the results table |
-| `make test` | unit tests of the measurements, stimuli, layout and Q2 order, the logic smoke test, then `signoff run` whole on each configuration in `signoff/` |
+| `make test` | unit tests, then `signoff run` whole on each configuration in `signoff/` (the logic bench, reset test, routed flow and model command run inside it) |
 
 Other targets, outside CI:
 
@@ -99,6 +99,6 @@ Other targets, outside CI:
 | `layout/` | the gdstk script that draws the unit array and computes its ground drop |
 | `benches/` | ngspice decks of the whole DAC and of the blocks, the stimulus generator, the SFDR command |
 | `meas/` | the measurements the benches' post scripts run |
-| `tests/` | unit tests, the Icarus smoke bench, planted faults |
+| `tests/` | unit tests, the Icarus logic bench and reset test, planted faults |
 | `signoff/` | the configurations (`tansy.toml` for the whole DAC, `src_array.toml` for the drawn array), the copies of the locked limits, and `pending` |
 | `doc/` | the design review table, the datasheet, design failures and recorded runs |
