@@ -64,7 +64,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; the project
 ## Using it
 
 You need the tools of this machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus
-Verilog, Magic, Netgen and KLayout (signoff runs them for the drawn array), Python 3 with numpy
+Verilog, Yosys and the OpenROAD flow scripts under `$FLOW_HOME` (for the logic's routed flow), Magic, Netgen and KLayout (signoff runs them for the drawn array), Python 3 with numpy
 and gdstk, and `signoff`, the project's sign-off tool, which judges every row of the
 specification (read `signoff help`). `.ci/run` installs the Python packages into `build/venv` and
 checks that the rest is present.

@@ -59,8 +59,7 @@ VLO, which moves with the switching activity over about 250 ns, because the off 
 sits close to its threshold there. The first ff_cold sample started from a transient operating
 point that left VLO unsettled. Both are open defects (`doc/failures.md`, `signoff/pending`).
 
-The logic's own power is not yet estimated, because it runs in d_cosim and draws no simulated
-current. The block benches' figures (current path, crossings, latch timing, the array) are in
+The routed logic's power is estimated by the flow at 0.92 mW (typical Liberty, k = 13 tone activity, `doc/runs/flow.md`), because in d_cosim it draws no simulated current. The block benches' figures (current path, crossings, latch timing, the array) are in
 `doc/runs/`.
 
 ![Transfer of the convert record at tt](plots/convert_tt.png)
@@ -72,8 +71,32 @@ phases the ideal record gives 56.9 to 63.1 dBc near fs/10 and 54.8 to 60.2 dBc n
 tone at another phase reads up to about 6 dB better. The differential output rejects common-mode
 ripple on VDDA, so the benches feed VDDA from an ideal supply.
 
-Noise is not given: ngspice has no periodic noise analysis and its devices are silent in transient,
-and no `.noise` estimate has been run yet.
+## Output noise
+
+The output noise is an estimate from a `.noise` analysis of the current path around the
+operating point at code 128 (`make noise`, recorded in `doc/runs/noise.md`). The bias, the
+extracted array, the steering cells, the latch drivers holding their switch gates at VDDA and
+VLO, the terminations and the 2 pF loads are all in it. ngspice has no periodic noise analysis and
+its devices are silent in transient, so the switching itself (clock feedthrough, the sampling of
+source noise, clock jitter) is not in these figures. dBFS is referred to the power of a full-scale
+sine at the output.
+
+| corner | density at 25.4 MHz | density at 25.4 MHz | noise from 1 MHz to 125 MHz | noise from 1 MHz to 125 MHz |
+|---|---|---|---|---|
+| tt | 1.44 nV/sqrt(Hz) | -159.9 dBFS/Hz | 16.0 uV rms | -78.9 dBFS |
+| ss_hot | 1.65 nV/sqrt(Hz) | -159.5 dBFS/Hz | 18.4 uV rms | -78.5 dBFS |
+
+The density is flat within 0.1 dB from 1 MHz to 100 MHz. The two terminations give 79 % of the
+noise power and the unit sources 20 %. Cascodes, switches, latch drivers and bias together give
+less than 0.25 %, because each cascode isolates its switch and the bias noise, common to every
+source, nearly cancels in the differential output at mid-code. Note that the bias noise does not
+cancel away from mid-code, and that no other code has been run. Against the 8-bit quantization
+noise (about -50 dBFS over the Nyquist band) the circuit noise is about 29 dB lower, so it sets no
+limit on the converter.
+
+Figures: `make noise` on 2026-12-23, corners tt and ss_hot, transistor schematics with src_array
+extracted (C only). The kit's rppd was checked to read 4kT/R in `.noise` (ratio 1.0000 at both
+corners), and no generator of either run read negative or nan noise.
 
 ## Changes from the published design
 
