@@ -54,10 +54,7 @@ or EN low the bias clamp holds the sources off, so the DAC stays off when VDDA r
 Every figure comes from the clean-clone run of `.ci/run` on this machine on 2026-12-23 (commit
 2676fae). Power is judged at tt alone; the other corners are printed. The INL of the dnl record
 (not a row; the INL row stands on the model) is 0.03 to 0.04 LSB at tt and ss_cold, 0.15 to 0.17
-LSB at ss_hot, and 0.036 and 1.25 LSB for the two samples at ff_cold. At ss_hot the gain follows
-VLO, which moves with the switching activity over about 250 ns, because the off switch's gate
-sits close to its threshold there. The first ff_cold sample started from a transient operating
-point that left VLO unsettled. Both are open defects (`doc/failures.md`, `signoff/pending`).
+LSB at ss_hot, and 0.036 and 1.25 LSB for the two samples at ff_cold. The ss_hot figures (function 0.194 LSB, INL 0.15 to 0.17 LSB) and the first ff_cold sample come from a bench fault, since mended: the fixture let the operating point put the latches at their balance, and VBN took about 200 ns to recover from their later flip. With the latches held by `.ic`, convert reads 0.050 LSB at ss_hot (`signoff sim`, 2026-12-23, transistors with the extracted array). The table must be refilled from the next whole clean-clone run.
 
 The routed logic's power is estimated by the flow at 0.92 mW (typical Liberty, k = 13 tone activity, `doc/runs/flow.md`), because in d_cosim it draws no simulated current. The block benches' figures (current path, crossings, latch timing, the array) are in
 `doc/runs/`.
