@@ -11,6 +11,10 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from meas.run import print_figures, work_folder  # noqa: E402
+
 PLATFORM = "ihp-sg13g2"
 DESIGN = "tansy_logic"
 LINES = 30
@@ -268,18 +272,13 @@ def main(argv=None):
     parser.add_argument("--cores", type=int, default=2)
     parser.add_argument("--plot", type=Path, help="write the routed layout, halved, to this PNG")
     args = parser.parse_args(argv)
-    work = args.work or (Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else None)
-    if work is None:
-        parser.error("give --work or run under signoff")
-    work = work.resolve()
-    work.mkdir(parents=True, exist_ok=True)
+    work = work_folder(parser, args.work)
     try:
         figures = flow(work, args.cores)
     except (FlowError, OSError, KeyError) as error:
         print(f"flow: FAILED: {error}", flush=True)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     if args.plot:
         plot_layout(work, args.plot)
     return 0

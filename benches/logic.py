@@ -1,15 +1,19 @@
 """tansy logic bench and reset test in Icarus"""
 
 import argparse
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from meas.run import print_figures, work_folder  # noqa: E402
+
 RTL = [ROOT / "rtl/tansy_logic.sv", ROOT / "rtl/dec4to15.sv"]
 MODEL = ROOT / "model/tansy_model.sv"
+TESTS = ROOT / "tests/logic"
 ORDER_RECORD = ROOT / "doc/runs/q2_order.txt"
 # EN low and high, ns after a CLK rise: each phase of the period, clear of the clock edges
 RESET_PHASES = [(0.3, 2.3), (1.7, 3.7), (2.3, 0.3), (3.7, 1.7)]
@@ -48,28 +52,38 @@ def q2_order(text):
     return order
 
 
-def logic_result(text):
-    """Checks and failures of the self-checking bench."""
-    found = re.search(r"^logic: (\d+) checks, (\d+) failures$", text, re.MULTILINE)
+def counts(text, pattern, what, least):
+    """The counts after the checks in a bench's closing line; fewer checks than least fail."""
+    found = re.search(pattern, text, re.MULTILINE)
     if not found:
-        raise BenchError("logic bench did not report its checks")
-    checks, failures = int(found.group(1)), int(found.group(2))
-    if checks < LEAST_LOGIC_CHECKS:
-        raise BenchError(f"logic bench made {checks} checks, fewer than {LEAST_LOGIC_CHECKS}")
+        raise BenchError(f"{what} did not report its checks")
+    checks, *rest = (int(group) for group in found.groups())
+    if checks < least:
+        raise BenchError(f"{what} made {checks} checks, fewer than {least}")
+    return rest
+
+
+def logic_result(text):
+    """Failures of the self-checking bench."""
+    [failures] = counts(text, r"^logic: (\d+) checks, (\d+) failures$", "logic bench", LEAST_LOGIC_CHECKS)
     return failures
 
 
 def reset_result(text):
     """Unknown output samples after reset; the run must have started from unknown outputs."""
-    found = re.search(r"^reset: (\d+) checks, (\d+) unknown, (\d+) unknown before reset$", text, re.MULTILINE)
-    if not found:
-        raise BenchError("reset test did not report its checks")
-    checks, unknown, before = (int(group) for group in found.groups())
-    if checks < LEAST_RESET_CHECKS:
-        raise BenchError(f"reset test made {checks} checks, fewer than {LEAST_RESET_CHECKS}")
+    unknown, before = counts(text, r"^reset: (\d+) checks, (\d+) unknown, (\d+) unknown before reset$",
+                             "reset test", LEAST_RESET_CHECKS)
     if before == 0:
         raise BenchError("reset test: the outputs were known before reset, so the start was not unknown")
     return unknown
+
+
+def compile_bench(top, models, work):
+    """Compile the logic, the models and tests/logic/TOP.sv into work/TOP.vvp."""
+    target = work / f"{top}.vvp"
+    run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "rtl"), "-I", str(TESTS), "-s", top, "-o", str(target),
+         *map(str, [*RTL, *models, TESTS / f"{top}.sv"])], work / f"{top}_compile.log")
+    return target
 
 
 def bench(work):
@@ -83,19 +97,16 @@ def bench(work):
 
     # Run the self-checking bench around the model
     print("logic: compiling the logic bench", flush=True)
-    sources = [str(path) for path in RTL]
-    run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "rtl"), "-s", "tb_logic", "-o", str(work / "tb_logic.vvp"),
-         *sources, str(MODEL), str(ROOT / "tests/logic/tb_logic.sv")], work / "tb_logic_compile.log")
-    text = run(["vvp", "-n", str(work / "tb_logic.vvp"), f"+order={order_file}"], work / "tb_logic.log")
+    bench_file = compile_bench("tb_logic", [MODEL], work)
+    text = run(["vvp", "-n", str(bench_file), f"+order={order_file}"], work / "tb_logic.log")
     failures = logic_result(text)
     print(f"logic: bench done, {failures} failures", flush=True)
 
     # Run the reset test with EN moving at each phase of the period
-    run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "rtl"), "-s", "tb_reset", "-o", str(work / "tb_reset.vvp"),
-         *sources, str(ROOT / "tests/logic/tb_reset.sv")], work / "tb_reset_compile.log")
+    bench_file = compile_bench("tb_reset", [], work)
     unknown = 0
     for low, high in RESET_PHASES:
-        text = run(["vvp", "-n", str(work / "tb_reset.vvp"), f"+low={low}", f"+high={high}"],
+        text = run(["vvp", "-n", str(bench_file), f"+low={low}", f"+high={high}"],
                    work / f"tb_reset_{low}_{high}.log")
         count = reset_result(text)
         print(f"logic: reset with EN low at {low} ns and high at {high} ns, {count} unknown", flush=True)
@@ -107,18 +118,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", type=Path, help="run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    work = args.work or (Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else None)
-    if work is None:
-        parser.error("give --work or run under signoff")
-    work = work.resolve()
-    work.mkdir(parents=True, exist_ok=True)
+    work = work_folder(parser, args.work)
     try:
         figures = bench(work)
     except (BenchError, OSError) as error:
         print(f"logic: FAILED: {error}", flush=True)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}")
+    print_figures(figures)
     return 0
 
 

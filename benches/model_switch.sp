@@ -138,7 +138,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(outp) v(outn) v(xcore.gpm0) v(xcore.gnm0) v(xcore.gpm1) v(xcore.gnm1) v(xcore.gpm2) v(xcore.gnm2) v(xcore.gpm3) v(xcore.gnm3) v(xcore.gpm4) v(xcore.gnm4) v(xcore.gpm5) v(xcore.gnm5) v(xcore.gpm6) v(xcore.gnm6) v(xcore.gpm7) v(xcore.gnm7) v(xcore.gpm8) v(xcore.gnm8) v(xcore.gpm9) v(xcore.gnm9) v(xcore.gpm10) v(xcore.gnm10) v(xcore.gpm11) v(xcore.gnm11) v(xcore.gpm12) v(xcore.gnm12) v(xcore.gpm13) v(xcore.gnm13) v(xcore.gpm14) v(xcore.gnm14) v(xcore.gpl0) v(xcore.gnl0) v(xcore.gpl1) v(xcore.gnl1) v(xcore.gpl2) v(xcore.gnl2) v(xcore.gpl3) v(xcore.gnl3) v(xcore.gpl4) v(xcore.gnl4) v(xcore.gpl5) v(xcore.gnl5) v(xcore.gpl6) v(xcore.gnl6) v(xcore.gpl7) v(xcore.gnl7) v(xcore.gpl8) v(xcore.gnl8) v(xcore.gpl9) v(xcore.gnl9) v(xcore.gpl10) v(xcore.gnl10) v(xcore.gpl11) v(xcore.gnl11) v(xcore.gpl12) v(xcore.gnl12) v(xcore.gpl13) v(xcore.gnl13) v(xcore.gpl14) v(xcore.gnl14)
-tran 10p 6.5n 0 20p
+tran 10p 7.5n 0 20p
 wrdata gates.txt v(clk) v(outp) v(outn) v(xcore.gpm0) v(xcore.gnm0) v(xcore.gpm1) v(xcore.gnm1) v(xcore.gpm2) v(xcore.gnm2) v(xcore.gpm3) v(xcore.gnm3) v(xcore.gpm4) v(xcore.gnm4) v(xcore.gpm5) v(xcore.gnm5) v(xcore.gpm6) v(xcore.gnm6) v(xcore.gpm7) v(xcore.gnm7) v(xcore.gpm8) v(xcore.gnm8) v(xcore.gpm9) v(xcore.gnm9) v(xcore.gpm10) v(xcore.gnm10) v(xcore.gpm11) v(xcore.gnm11) v(xcore.gpm12) v(xcore.gnm12) v(xcore.gpm13) v(xcore.gnm13) v(xcore.gpm14) v(xcore.gnm14) v(xcore.gpl0) v(xcore.gnl0) v(xcore.gpl1) v(xcore.gnl1) v(xcore.gpl2) v(xcore.gnl2) v(xcore.gpl3) v(xcore.gnl3) v(xcore.gpl4) v(xcore.gnl4) v(xcore.gpl5) v(xcore.gnl5) v(xcore.gpl6) v(xcore.gnl6) v(xcore.gpl7) v(xcore.gnl7) v(xcore.gpl8) v(xcore.gnl8) v(xcore.gpl9) v(xcore.gnl9) v(xcore.gpl10) v(xcore.gnl10) v(xcore.gpl11) v(xcore.gnl11) v(xcore.gpl12) v(xcore.gnl12) v(xcore.gpl13) v(xcore.gnl13) v(xcore.gpl14) v(xcore.gnl14)
 .endc
 .end

@@ -12,6 +12,11 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from meas.record import RecordError  # noqa: E402
+from meas.run import extracted_cells  # noqa: E402
+
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 
@@ -256,13 +261,7 @@ def corner_temperature(folder):
 
 def netlist_kind(folder):
     """The netlists of a run, naming each cell taken from its layout."""
-    cells = Path(folder) / "cells.spice"
-    if not cells.exists():
-        raise NoiseError(f"{cells}: no cell netlist")
-    extracted = re.findall(r"^\* (\w+), extracted", cells.read_text(), re.MULTILINE)
-    if extracted:
-        return "transistor schematics, " + ", ".join(f"{name} extracted (C only)" for name in extracted)
-    return "transistor schematics"
+    return ", ".join(["transistor schematics", *extracted_cells(folder)])
 
 
 def rppd(folder):
@@ -453,7 +452,7 @@ def main(argv=None):
             check_rppd(result)
         else:
             print_figures(figures(folder))
-    except NoiseError as error:
+    except (NoiseError, RecordError) as error:
         print(f"noise: {error}", file=sys.stderr, flush=True)
         return 1
     return 0

@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from . import static
-from .record import RecordError
+from .record import RecordError, read_point
+from .run import print_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 ORDER = ROOT / "rtl" / "q2_map.svh"
@@ -37,29 +38,13 @@ def read_order(path=ORDER):
 
 def read_currents(path):
     """MSB source currents D0..D14 and LSB unit currents L0..L14 from the bench's record."""
-    path = Path(path)
-    if not path.exists():
-        raise RecordError(f"{path}: no such record")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) != 2:
-        raise RecordError(f"{path}: {len(lines)} lines, expected a header and one operating point")
-    names = [name.lower() for name in lines[0].split()]
-    fields = lines[1].split()
-    if len(fields) != len(names):
-        raise RecordError(f"{path}: {len(fields)} values for {len(names)} names")
-    try:
-        values = dict(zip(names, (float(field) for field in fields)))
-    except ValueError as error:
-        raise RecordError(f"{path}: {error}") from None
+    values = read_point(path)
     try:
         msb = [values[f"i(vmd{k})"] for k in range(SWITCHED)]
         lsb = [values[f"i(vml{k})"] for k in range(SWITCHED)]
     except KeyError as error:
         raise RecordError(f"{path}: no column {error}") from None
-    currents = np.array(msb + lsb)
-    if not np.all(np.isfinite(currents)):
-        raise RecordError(f"{path}: currents that are not finite")
-    return currents[:SWITCHED], currents[SWITCHED:]
+    return np.array(msb), np.array(lsb)
 
 
 def code_table(msb, lsb, order):
@@ -91,8 +76,7 @@ def main(argv=None):
     except RecordError as error:
         print(f"array: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(values, digits=6)
     return 0
 
 

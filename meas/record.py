@@ -52,6 +52,26 @@ def read_wrdata(path, required=(), t_end=None):
     return columns
 
 
+def read_point(path):
+    """One operating point written by wrdata: {vector: value}."""
+    path = Path(path)
+    if not path.exists():
+        raise RecordError(f"{path}: no such record")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != 2:
+        raise RecordError(f"{path}: {len(lines)} lines, expected a header and one operating point")
+    names, fields = lines[0].split(), lines[1].split()
+    if len(names) != len(fields):
+        raise RecordError(f"{path}: {len(fields)} values for {len(names)} names")
+    try:
+        values = {name.lower(): float(text) for name, text in zip(names, fields)}
+    except ValueError as error:
+        raise RecordError(f"{path}: {error}") from None
+    if not all(np.isfinite(list(values.values()))):
+        raise RecordError(f"{path}: values that are not finite")
+    return values
+
+
 def read_codes(path):
     """A stimulus record: its header fields and its codes."""
     path = Path(path)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas.record import RecordError, read_wrdata
+from meas.record import RecordError, read_point, read_wrdata
 from meas.waveform import crossing
 
 from . import spice
@@ -31,6 +31,10 @@ SWITCH_RECORDS = ["gates.txt"]
 KLU_MINUTES = 0.5
 # CLK falls of the switching deck: even sources take over from odd, then odd from even
 SWITCH_FALLS = (0.5e-9, 4.5e-9)
+# A slave latch stays open until the CLK rise has come through the clock path, so a slow gate
+# can still cross after the next rise at the pin; a crossing later than three quarters of a
+# period leaves the model's output samples no room before the next fall, and counts as none.
+SWITCH_WINDOW = 0.75
 
 
 @dataclass
@@ -113,26 +117,6 @@ def read_value(relative, pattern):
         raise RecordError(f"{path}: '{found[1]}' is not a value") from None
 
 
-def read_point(path):
-    """One operating point written by wrdata: {vector: value}."""
-    path = Path(path)
-    if not path.exists():
-        raise RecordError(f"{path}: no such record")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) != 2:
-        raise RecordError(f"{path}: {len(lines)} lines, expected a header and one operating point")
-    names, fields = lines[0].split(), lines[1].split()
-    if len(names) != len(fields):
-        raise RecordError(f"{path}: {len(fields)} values for {len(names)} names")
-    try:
-        values = {name.lower(): float(text) for name, text in zip(names, fields)}
-    except ValueError as error:
-        raise RecordError(f"{path}: {error}") from None
-    if not all(np.isfinite(list(values.values()))):
-        raise RecordError(f"{path}: values that are not finite")
-    return values
-
-
 def probe(values, name, path):
     if name not in values:
         raise RecordError(f"{path}: no column {name}")
@@ -207,7 +191,8 @@ def switching_instants(folder):
     current divides equally, for steering to OUTP (on) and back (off)."""
     path = Path(folder) / "gates.txt"
     signals = ["v(clk)"] + [f"v(xcore.g{side}{kind}{k})" for kind in "ml" for k in range(MSB) for side in "pn"]
-    wave = read_wrdata(path, required=signals, t_end=SWITCH_FALLS[-1] + 1.95e-9)
+    period = SWITCH_FALLS[1] - SWITCH_FALLS[0]
+    wave = read_wrdata(path, required=signals, t_end=SWITCH_FALLS[-1] + SWITCH_WINDOW * period - 0.05e-9)
     time = wave["time"]
     vdd = float(np.max(wave["v(clk)"]))
     falls = [crossing(time, wave["v(clk)"], vdd / 2, nominal - 0.4e-9, rising=False) for nominal in SWITCH_FALLS]
@@ -221,9 +206,9 @@ def switching_instants(folder):
         on, off = (falls[0], falls[1]) if k % 2 == 0 else (falls[1], falls[0])
         delay_on[index] = crossing(time, drive, 0.0, on, rising=True) - on
         delay_off[index] = crossing(time, drive, 0.0, off, rising=False) - off
-    period = falls[1] - falls[0]
-    if np.any(delay_on <= 0) or np.any(delay_off <= 0) or max(delay_on.max(), delay_off.max()) > period / 2:
-        raise RecordError(f"{path}: switching delays outside 0..{period / 2:.3g} s: a source did not switch on its fall")
+    window = SWITCH_WINDOW * (falls[1] - falls[0])
+    if np.any(delay_on <= 0) or np.any(delay_off <= 0) or max(delay_on.max(), delay_off.max()) > window:
+        raise RecordError(f"{path}: switching delays outside 0..{window:.3g} s: a source did not switch on its fall")
     return {"delay_on": delay_on, "delay_off": delay_off}
 
 

@@ -79,17 +79,27 @@ module tansy_model (
     draws = 0;
   endtask
 
+  // kinds of circuit parameter in the file, numbered in this order, and their index counts
+  localparam int KINDS = 7;
+
+  function automatic int kind_of(input string name);
+    string names [0:KINDS-1] = '{"vterm", "r_term", "c_out", "current", "conductance", "delay_on", "delay_off"};
+    foreach (names[kind]) if (names[kind] == name) return kind;
+    return -1;
+  endfunction
+
+  function automatic int size_of(input int kind);
+    int sizes [0:KINDS-1] = '{1, 1, 1, SOURCES, SOURCES, SWITCHED, SWITCHED};
+    return sizes[kind];
+  endfunction
+
   // read a parameter file of lines "name index value"; every circuit parameter must be given
   task automatic read_parameters(input string path);
-    int     file, fields, index, missing;
+    int     file, fields, index, kind, missing;
     real    value;
     string  name, rest;
     reg [8*200:1] line;
-    bit     seen_scalar [0:2];
-    bit     seen_current [0:SOURCES-1];
-    bit     seen_conductance [0:SOURCES-1];
-    bit     seen_delay_on [0:SWITCHED-1];
-    bit     seen_delay_off [0:SWITCHED-1];
+    bit     seen [0:KINDS-1][0:SOURCES-1];
     bit     seen_draw [];
 
     file = $fopen(path, "r");
@@ -98,34 +108,19 @@ module tansy_model (
       fields = $sscanf(line, "%s %d %f %s", name, index, value, rest);
       if (fields <= 0 || name.substr(0, 0) == "#") continue;
       if (fields != 3) $fatal(1, "tansy_model: %0s: unreadable line '%0s'", path, line);
-      if (name == "vterm") begin
-        check_index(path, name, index, 1);
-        vterm = value;
-        seen_scalar[0] = 1;
-      end else if (name == "r_term") begin
-        check_index(path, name, index, 1);
-        r_term = value;
-        seen_scalar[1] = 1;
-      end else if (name == "c_out") begin
-        check_index(path, name, index, 1);
-        c_out = value;
-        seen_scalar[2] = 1;
-      end else if (name == "current") begin
-        check_index(path, name, index, SOURCES);
-        current[index] = value;
-        seen_current[index] = 1;
-      end else if (name == "conductance") begin
-        check_index(path, name, index, SOURCES);
-        conductance[index] = value;
-        seen_conductance[index] = 1;
-      end else if (name == "delay_on") begin
-        check_index(path, name, index, SWITCHED);
-        delay_on[index] = value;
-        seen_delay_on[index] = 1;
-      end else if (name == "delay_off") begin
-        check_index(path, name, index, SWITCHED);
-        delay_off[index] = value;
-        seen_delay_off[index] = 1;
+      kind = kind_of(name);
+      if (kind >= 0) begin
+        check_index(path, name, index, size_of(kind));
+        seen[kind][index] = 1;
+        case (kind)
+          0: vterm = value;
+          1: r_term = value;
+          2: c_out = value;
+          3: current[index] = value;
+          4: conductance[index] = value;
+          5: delay_on[index] = value;
+          6: delay_off[index] = value;
+        endcase
       end else if (name == "draws") begin
         check_index(path, name, index, 1);
         if (draws != 0 || value < 1) $fatal(1, "tansy_model: %0s: draws given twice or below 1", path);
@@ -144,9 +139,7 @@ module tansy_model (
 
     // require every circuit parameter and every draw
     missing = 0;
-    foreach (seen_scalar[k]) missing += !seen_scalar[k];
-    foreach (seen_current[k]) missing += !seen_current[k] + !seen_conductance[k];
-    foreach (seen_delay_on[k]) missing += !seen_delay_on[k] + !seen_delay_off[k];
+    foreach (seen[j, k]) missing += k < size_of(j) && !seen[j][k];
     foreach (seen_draw[k]) missing += !seen_draw[k];
     if (missing != 0) $fatal(1, "tansy_model: %0s lacks %0d parameters", path, missing);
     if (r_term <= 0 || c_out <= 0)

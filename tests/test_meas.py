@@ -1,10 +1,13 @@
 """Measurements against signals with known answers"""
 
+import argparse
+
 import numpy as np
 import pytest
 
 from meas.dynamic import glitch_impulse, settling_time, start_time
-from meas.record import RecordError, read_codes, read_wrdata
+from meas.record import RecordError, read_codes, read_point, read_wrdata
+from meas.run import extracted_cells, print_figures, work_folder
 from meas.spectrum import sfdr_continuous, sfdr_ideal
 from meas.static import (code_levels, differential_current, endpoint_error, full_scale,
                          linearity, settled_levels)
@@ -267,3 +270,50 @@ def test_tail_time_constant_fails_without_a_step_or_a_settled_end():
     slow = 1.6e-3 * (1 - np.exp(-np.clip(time - 1e-9, 0, None) / 2e-9))
     with pytest.raises(RecordError):
         tail_time_constant(time, slow, 0.9e-9, 4e-9, 1.6e-3, 1.6e-3)
+
+
+# operating points and run folders
+
+def test_operating_point_reads_by_lower_case_name(tmp_path):
+    path = tmp_path / "point.txt"
+    path.write_text("V(OUTP) i(vmd0)\n 3.2 2.5e-4\n")
+    assert read_point(path) == {"v(outp)": 3.2, "i(vmd0)": 2.5e-4}
+
+
+@pytest.mark.parametrize("text", ["", "a b\n1 2\n3 4\n", "a b\n1\n", "a b\n1 x\n", "a b\n1 nan\n", "a b\ninf 1\n"])
+def test_garbled_operating_point_fails(tmp_path, text):
+    path = tmp_path / "point.txt"
+    path.write_text(text)
+    with pytest.raises(RecordError):
+        read_point(path)
+    with pytest.raises(RecordError):
+        read_point(tmp_path / "missing.txt")
+
+
+def test_extracted_cells_are_named_in_order(tmp_path):
+    (tmp_path / "cells.spice").write_text("* The cells\n* src_array, extracted by Magic\n"
+                                          "* tansy_logic, extracted by Magic\n.subckt src_array\n.ends\n")
+    assert extracted_cells(tmp_path) == ["src_array extracted (C only)", "tansy_logic extracted (C only)"]
+    (tmp_path / "cells.spice").write_text("* The cells\n.subckt src_array\n.ends\n")
+    assert extracted_cells(tmp_path) == []
+    (tmp_path / "cells.spice").unlink()
+    with pytest.raises(RecordError):
+        extracted_cells(tmp_path)
+
+
+def test_figures_print_floats_to_their_digits(capsys):
+    print_figures({"dnl_lsb": 0.123456789, "worst_code": 16, "failures": 0})
+    print_figures({"dnl_lsb": 0.123456789}, digits=6)
+    assert capsys.readouterr().out.splitlines() == ["dnl_lsb = 0.1235", "worst_code = 16", "failures = 0",
+                                                    "dnl_lsb = 0.123457"]
+
+
+def test_work_folder_is_the_given_one_else_signoffs(tmp_path, monkeypatch):
+    parser = argparse.ArgumentParser()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "signoff"))
+    assert work_folder(parser, tmp_path / "given") == (tmp_path / "given").resolve()
+    assert (tmp_path / "given").is_dir()
+    assert work_folder(parser, None) == (tmp_path / "signoff").resolve()
+    monkeypatch.delenv("SIGNOFF_DIR")
+    with pytest.raises(SystemExit):
+        work_folder(parser, None)

@@ -268,6 +268,59 @@ def test_garbled_block_records_fail(tmp_path):
         params.switching_instants(tmp_path)
 
 
+def write_gates(path, delay_on, delay_off, stop=7.5e-9, step=5e-12, vdd=1.2, swing=1.0):
+    """A switching record: CLK falls at the deck's two instants, each source's drive (gp - gn)
+    a 40 ps ramp through zero at its fall plus its delay, on for even sources at the first fall."""
+    time = np.arange(0.0, stop + step / 2, step)
+    falls = params.SWITCH_FALLS
+    edges = [falls[0], falls[0] + 2e-9, falls[1], falls[1] + 2e-9]
+    clk = np.interp(time, [0.0] + [t + d for t in edges for d in (-50e-12, 50e-12)] + [stop],
+                    [vdd, vdd, 0, 0, vdd, vdd, 0, 0, vdd, vdd])
+    columns = {"time": time, "v(clk)": clk}
+    for index in range(params.SWITCHED):
+        kind, k = ("m", index) if index < params.MSB else ("l", index - params.MSB)
+        on, off = (falls[0], falls[1]) if k % 2 == 0 else (falls[1], falls[0])
+        t_on, t_off = on + delay_on[index], off + delay_off[index]
+        rise = np.clip((time - t_on) / 40e-12, -1.0, 1.0)
+        fall = np.clip((time - t_off) / 40e-12, -1.0, 1.0)
+        drive = swing * (np.minimum(rise, -fall) if t_on < t_off else np.maximum(rise, -fall))
+        columns[f"v(xcore.gp{kind}{k})"] = drive / 2
+        columns[f"v(xcore.gn{kind}{k})"] = -drive / 2
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.12g}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_switching_instants_read_known_delays(tmp_path):
+    # MSB on 0.8 ns, off 0.9 ns; LSB on 0.76 ns, off 2.6 ns: later than half a period, inside
+    # the window a slave latch that stays open past the next CLK rise allows
+    delay_on = np.array([0.8e-9] * params.MSB + [0.76e-9] * params.MSB)
+    delay_off = np.array([0.9e-9] * params.MSB + [2.6e-9] * params.MSB)
+    write_gates(tmp_path / "gates.txt", delay_on, delay_off)
+    found = params.switching_instants(tmp_path)
+    assert found["delay_on"] == pytest.approx(delay_on, abs=1e-13)
+    assert found["delay_off"] == pytest.approx(delay_off, abs=1e-13)
+
+
+def test_switching_instants_fail_past_the_window(tmp_path):
+    # one LSB source crosses 3.2 ns after its fall, past three quarters of the 4 ns period
+    delay_on = np.full(params.SWITCHED, 0.8e-9)
+    delay_off = np.full(params.SWITCHED, 0.8e-9)
+    delay_off[params.MSB + 3] = 3.2e-9
+    write_gates(tmp_path / "gates.txt", delay_on, delay_off)
+    with pytest.raises(RecordError):
+        params.switching_instants(tmp_path)
+
+
+def test_switching_instants_fail_on_a_source_that_never_moves(tmp_path):
+    delay_on = np.full(params.SWITCHED, 0.8e-9)
+    delay_off = np.full(params.SWITCHED, 0.8e-9)
+    write_gates(tmp_path / "gates.txt", delay_on, delay_off, swing=0.0)
+    with pytest.raises(RecordError):
+        params.switching_instants(tmp_path)
+
+
 def test_output_load_is_read_from_the_fixture():
     assert params.read_value(*params.OUTPUT_LOADS["c_load"]) == pytest.approx(2e-12)
     with pytest.raises(RecordError):

@@ -222,6 +222,18 @@ def test_rppd_without_temperature_fails(tmp_path):
         noise.rppd(folder)
 
 
+# the record's netlists
+
+def test_netlists_name_the_extracted_cells(tmp_path):
+    (tmp_path / "cells.spice").write_text("* The cells\n* src_array, extracted by Magic\n")
+    assert noise.netlist_kind(tmp_path) == "transistor schematics, src_array extracted (C only)"
+    (tmp_path / "cells.spice").write_text("* The cells\n")
+    assert noise.netlist_kind(tmp_path) == "transistor schematics"
+    (tmp_path / "cells.spice").unlink()
+    with pytest.raises(noise.RecordError, match="no cell netlist"):
+        noise.netlist_kind(tmp_path)
+
+
 # the deck's code
 
 def test_deck_holds_code_128_through_the_q2_map():

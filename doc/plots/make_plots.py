@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from meas import benches, dynamic, static  # noqa: E402
 from meas.record import RecordError, header_float, read_codes, read_wrdata  # noqa: E402
+from meas.run import extracted_cells  # noqa: E402
 from meas.spectrum import sfdr_from_amplitudes  # noqa: E402
 from meas.waveform import crossing, fourier, mean  # noqa: E402
 
@@ -70,13 +71,7 @@ class Source:
 
 def netlist_kind(folder):
     """The netlists of a run, naming each cell taken from its layout."""
-    cells = Path(folder) / "cells.spice"
-    if not cells.exists():
-        raise PlotError(f"{cells}: no cell netlist, so schematic or extracted is unknown")
-    extracted = re.findall(r"^\* (\w+), extracted", cells.read_text(), re.MULTILINE)
-    if extracted:
-        return "transistors, " + ", ".join(f"{name} extracted (C only)" for name in extracted)
-    return "transistors, schematic"
+    return "transistors, " + (", ".join(extracted_cells(folder)) or "schematic")
 
 
 def save(figure, out):

@@ -1,12 +1,15 @@
 """Synthetic signoff run for the plot tests"""
 
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
 
-PERIOD = 4e-9
-T0 = 20e-9
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent / "benches"))
+
+from stimuli import PERIOD, T0, t_switch  # noqa: E402
+
 VDD = 1.2
 VDDA = 3.3
 EDGE = 10e-12
@@ -24,13 +27,9 @@ START_TAU = 30e-9
 SUPPLY_CURRENTS = {"i(vdda)": 4e-3, "i(vdd)": 1e-3}
 
 
-def switch_time(index):
-    return T0 + (index + 1.5) * PERIOD
-
-
 def clock_fall(index):
     """Mid-point of the CLK fall that moves code index."""
-    return switch_time(index) + CLOCK_EDGE / 2
+    return t_switch(index) + CLOCK_EDGE / 2
 
 
 def clock(time):
@@ -55,7 +54,7 @@ def staircase(levels, time):
     """Each level from its switching instant plus STEP_DELAY, with EDGE ramps."""
     points_t, points_v = [0.0], [levels[0]]
     for index in range(1, len(levels)):
-        start = switch_time(index) + STEP_DELAY
+        start = t_switch(index) + STEP_DELAY
         points_t += [start, start + EDGE]
         points_v += [levels[index - 1], levels[index]]
     return np.interp(time, points_t, points_v)
@@ -64,7 +63,7 @@ def staircase(levels, time):
 def step_grid(count):
     grid = []
     for index in range(count):
-        start = switch_time(index) + STEP_DELAY
+        start = t_switch(index) + STEP_DELAY
         grid += [start, start + EDGE]
     return grid
 
@@ -102,7 +101,7 @@ def dnl(root, stimuli):
     codes = [0] * 4 + list(range(256))
     write_codes(stimuli, "dnl", codes, 4)
     code_levels = np.array([(2 * c - 255) / 2 + (DNL_EXTRA if c > DNL_CODE else 0) for c in codes]) * LSB
-    t_end = switch_time(len(codes))
+    t_end = t_switch(len(codes))
     time = grid(clock_grid(t_end), step_grid(len(codes)), [t_end])
     write_run(root / "spec/dnl/tt_sample_1", time, staircase(code_levels, time))
 
@@ -123,7 +122,7 @@ def tone_run(stimuli, record, tone, harmonic, currents=SUPPLY_CURRENTS):
     full = np.concatenate([levels[-first:], levels])
     codes = np.clip(np.round(127.5 + full / 0.2 * 127.5), 0, 255).astype(int)
     write_codes(stimuli, record, codes, first)
-    t_end = switch_time(len(codes))
+    t_end = t_switch(len(codes))
     time = grid(clock_grid(t_end), step_grid(len(codes)), [t_end])
     extra = [(name, np.full(len(time), -current)) for name, current in currents.items()]
     return time, staircase(full, time), extra
@@ -152,13 +151,13 @@ def glitch(root, stimuli):
     codes = [127] * 4 + [127] * 6 + [128] * 6 + [127] * 6 + [128] * 6
     write_codes(stimuli, "glitch", codes, 4)
     levels = np.array([(2 * c - 255) / 2 * LSB for c in codes])
-    t_end = switch_time(len(codes))
+    t_end = t_switch(len(codes))
     pulses_t, pulses_v = [], []
     for index in range(1, len(codes)):
         if codes[index] == codes[index - 1]:
             continue
         height, width = GLITCH_PULSES["up" if codes[index] == 128 else "down"]
-        start = switch_time(index) + STEP_DELAY + EDGE + 100e-12
+        start = t_switch(index) + STEP_DELAY + EDGE + 100e-12
         pulses_t += [start, start + width / 2, start + width]
         pulses_v += [0.0, height, 0.0]
     time = grid(clock_grid(t_end), step_grid(len(codes)), pulses_t, [t_end])
@@ -170,14 +169,14 @@ def settle(root, stimuli):
     codes = [0] * 4 + [0] * 4 + [255] * 4 + [0] * 4
     write_codes(stimuli, "settle", codes, 4)
     levels = {0: -127.5 * LSB, 255: 127.5 * LSB}
-    t_end = switch_time(len(codes))
+    t_end = t_switch(len(codes))
     steps = [(index, codes[index - 1], codes[index]) for index in range(1, len(codes))
              if codes[index] != codes[index - 1]]
-    dense = [switch_time(index) + STEP_DELAY + np.arange(0, 3e-9, 5e-12) for index, _, _ in steps]
+    dense = [t_switch(index) + STEP_DELAY + np.arange(0, 3e-9, 5e-12) for index, _, _ in steps]
     time = grid(clock_grid(t_end), *dense, [t_end])
     diff = np.full(len(time), levels[0])
     for index, before, after in steps:
-        start = switch_time(index) + STEP_DELAY
+        start = t_switch(index) + STEP_DELAY
         tau = SETTLE_TAU[(before, after)]
         late = time >= start
         diff[late] = levels[after] + (levels[before] - levels[after]) * np.exp(-(time[late] - start) / tau)
@@ -189,13 +188,13 @@ def startup(root, stimuli):
     codes = [200] * 110 + [0] * 4 + [255] * 4
     en_rise = T0 + 5.5 * PERIOD
     write_codes(stimuli, "startup", codes, first, en_rise=f"{en_rise:g}")
-    t_end = switch_time(len(codes))
+    t_end = t_switch(len(codes))
     t_enable = en_rise + CLOCK_EDGE / 2
     time = grid(clock_grid(t_end), step_grid(len(codes)), t_enable + np.arange(0, 450e-9, 1e-9), [t_end])
     level_200 = (400 - 255) / 2 * LSB
     levels = np.array([(2 * c - 255) / 2 * LSB for c in codes])
     diff = staircase(levels, time)
-    rising = (time < switch_time(110))
+    rising = (time < t_switch(110))
     diff[rising] = np.where(time[rising] > t_enable,
                             level_200 * (1 - np.exp(-(time[rising] - t_enable) / START_TAU)), 0.0)
     enable = np.interp(time, [0, en_rise, en_rise + CLOCK_EDGE, t_end], [0, 0, VDD, VDD])

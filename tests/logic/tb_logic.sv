@@ -113,11 +113,9 @@ module tb_logic;
     end
   end
 
-  // Stimulus: one code a period, set at the CLK fall
-  task automatic code(input logic [7:0] value);
-    @(negedge clk);
-    data = value;
-  endtask
+  // Stimulus: one code a period, the same codes in every run
+  `include "stimulus.svh"
+  int seed = 20240613;
 
   task automatic enable_at(input logic level, input realtime after_rise);
     @(posedge clk);
@@ -125,16 +123,24 @@ module tb_logic;
     en = level;
   endtask
 
+  // Drop EN after one rise and raise it after another while codes run
+  task automatic break_enable(input realtime low_at, input int periods, input realtime high_at);
+    fork
+      for (int n = 0; n < 24; n++) code(8'($random(seed)));
+      begin
+        enable_at(1'b0, low_at);
+        repeat (periods) @(posedge clk);
+        enable_at(1'b1, high_at);
+      end
+    join
+  endtask
+
   initial begin
     string path;
-    int seed;
 
     if (!$value$plusargs("order=%s", path)) $fatal(1, "logic: needs +order=FILE");
     read_order(path);
     for (int k = 0; k < SWITCHED; k++) current[k] = (k < 15) ? 16 * UNIT : UNIT;
-
-    // Draw the same codes in every run
-    seed = 20240613;
 
     // Start from unknown state, EN low, then high at a CLK fall
     $display("logic: reset from unknown state");
@@ -163,22 +169,8 @@ module tb_logic;
 
     // EN falls while CLK is high and rises while CLK is low, then the reverse
     $display("logic: EN falling and rising mid-stream");
-    fork
-      for (int n = 0; n < 24; n++) code(8'($random(seed)));
-      begin
-        enable_at(1'b0, 0.9);
-        repeat (3) @(posedge clk);
-        enable_at(1'b1, 2.7);
-      end
-    join
-    fork
-      for (int n = 0; n < 24; n++) code(8'($random(seed)));
-      begin
-        enable_at(1'b0, 3.1);
-        repeat (2) @(posedge clk);
-        enable_at(1'b1, 1.3);
-      end
-    join
+    break_enable(0.9, 3, 2.7);
+    break_enable(3.1, 2, 1.3);
 
     // Random codes
     $display("logic: 200 random codes");

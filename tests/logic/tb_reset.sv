@@ -30,10 +30,7 @@ module tb_reset;
     end
   end
 
-  task automatic code(input logic [7:0] value);
-    @(negedge clk);
-    data = value;
-  endtask
+  `include "stimulus.svh"
 
   initial begin
     real low_at, high_at;
