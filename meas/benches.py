@@ -220,13 +220,20 @@ def sfdr(folder, record="sfdr13", tone=13, supplies=(), log="run.log"):
     value, spur = spectrum.sfdr_continuous(run.time, run.diff, start, periods, run.period, tone)
     figures = {"sfdr_dbc": value, "sfdr_spur_bin": spur}
 
-    # power over the same window
+    # power over the same window, in all and by supply
     if supplies:
         stop = start + periods * run.period
         power = 0.0
+        each = {}
         for current, volts in supplies:
-            power += volts * -mean(run.time, run.wave[current], start, stop)
+            source = re.fullmatch(r"i\((\w+)\)", current.strip().lower())
+            if not source:
+                raise ValueError(f"supply current {current!r} is not of the form i(SOURCE)")
+            watts = volts * -mean(run.time, run.wave[current], start, stop)
+            each[f"power_{source.group(1)}_mw"] = watts * 1e3
+            power += watts
         figures["power_mw"] = power * 1e3
+        figures.update(each)
     return figures
 
 

@@ -137,3 +137,53 @@ def test_startup_that_never_settles_fails(tmp_path):
     run = benches.Run("startup", tmp_path, stimuli=stimuli, signals=["v(en)"])
     with pytest.raises(RecordError):
         benches.startup_figures(run)
+
+
+def write_tone_with_supplies(folder, vdda_ma, vdd_ma):
+    """A 13-cycle tone of 128 periods after four lead-in codes, with supply currents that hold
+    the given means over the tone's window, a clock-rate ripple that averages out there, and a
+    large draw during the lead-in that the window must leave out."""
+    first = 4
+    tone = np.round(127.5 + 127.5 * np.sin(2 * np.pi * 13 * np.arange(128) / 128 + 0.3))
+    codes = [128] * first + [int(code) for code in tone]
+    stimuli = write_run(folder, "sfdr13", codes, first=first)
+    data = np.loadtxt(folder / benches.OUTPUT, skiprows=1)
+    time = data[:, 0]
+    start = T0 + (first + 1.5) * PERIOD
+    ripple = 0.4e-3 * np.sin(2 * np.pi * (time - start) / PERIOD)
+    lead_in = np.where(time < start, 20e-3, 0.0)
+
+    # ngspice gives a source that delivers power a negative current
+    i_vdda = -(vdda_ma * 1e-3 + ripple + lead_in)
+    i_vdd = -(vdd_ma * 1e-3 - ripple + lead_in)
+    columns = np.column_stack([data, i_vdda, i_vdd])
+    np.savetxt(folder / benches.OUTPUT, columns, comments="",
+               header="time v(outp) v(outn) v(clk) i(vdda) i(vdd)")
+    return stimuli
+
+
+def test_sfdr_power_by_supply_with_known_currents(tmp_path, monkeypatch):
+    # sfdr() reads its codes from ROOT/build/stimuli
+    monkeypatch.setattr(benches, "ROOT", tmp_path)
+    folder = tmp_path / "build"
+    folder.mkdir()
+
+    # unequal currents in both assignments and supplies in both orders, so a swapped current
+    # or voltage shows
+    for vdda_ma, vdd_ma in ((5.0, 0.5), (0.5, 5.0)):
+        write_tone_with_supplies(folder, vdda_ma, vdd_ma)
+        for supplies in ([("i(vdda)", 3.3), ("i(vdd)", 1.2)], [("i(vdd)", 1.2), ("i(vdda)", 3.3)]):
+            figures = benches.sfdr(folder, "sfdr13", 13, supplies=supplies)
+            assert figures["power_vdda_mw"] == pytest.approx(3.3 * vdda_ma, rel=1e-3)
+            assert figures["power_vdd_mw"] == pytest.approx(1.2 * vdd_ma, rel=1e-3)
+            assert figures["power_mw"] == pytest.approx(3.3 * vdda_ma + 1.2 * vdd_ma, rel=1e-3)
+            assert figures["sfdr_dbc"] > 45
+
+
+def test_sfdr_without_a_supply_current_fails(tmp_path):
+    stimuli = write_tone_with_supplies(tmp_path, 5.0, 0.5)
+    text = (tmp_path / benches.OUTPUT).read_text().splitlines()
+    rows = [" ".join(line.split()[:-1]) for line in text]
+    (tmp_path / benches.OUTPUT).write_text("\n".join(rows) + "\n")
+    with pytest.raises(RecordError):
+        benches.Run("sfdr13", tmp_path, stimuli=stimuli, signals=["i(vdda)", "i(vdd)"])

@@ -1,0 +1,60 @@
+# corners and rows of the unit array, as signed off, for the results table's tests
+
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 25
+params = { vdda = 3.3 }
+
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 1.08
+temp = 85
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+params = { vdda = 3.0 }
+
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 1.08
+temp = -40
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+params = { vdda = 3.0 }
+
+[[corner]]
+name = "ff_cold"
+process = "ff"
+vdd = 1.32
+temp = -40
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
+params = { vdda = 3.6 }
+
+[[spec]]
+name = "array_dnl"
+figure = "array.dnl_lsb"
+max = 0.3
+unit = "LSB"
+samples = 2
+
+[[spec]]
+name = "placement_gradient"
+figure = "placement.gradient_inl_lsb"
+max = 0.05
+unit = "LSB"
+
+[[spec]]
+name = "placement_bowl"
+figure = "placement.bowl_ratio"
+max = 1.0
+unit = "ratio"

@@ -1,0 +1,226 @@
+"""Results table of the datasheet from known signoff reports"""
+
+import importlib.util
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "results_report"
+RUN = "the test case's run"
+
+spec = importlib.util.spec_from_file_location("results", ROOT / "doc" / "results.py")
+results = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(results)
+
+
+@pytest.fixture
+def case(tmp_path):
+    """A copy of the case that a test may damage."""
+    copy = tmp_path / "case"
+    shutil.copytree(CASE, copy)
+    return copy
+
+
+def reports(root):
+    return [str(root / "runs" / name / "report.json") for name in ("tansy", "src_array")]
+
+
+def generate(root, capsys):
+    code = results.main([*reports(root), "--root", str(root), "--run", RUN])
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def rows_of(text):
+    """{first cell: [cells]} of every table line."""
+    table = {}
+    for line in text.splitlines():
+        if line.startswith("| ") and not line.startswith("|---"):
+            cells = [cell.strip() for cell in line.strip("|").split("|")]
+            table[cells[0]] = cells
+    return table
+
+
+def fails(root, capsys, says):
+    code, out, err = generate(root, capsys)
+    assert code == 1
+    assert out == ""
+    assert says in err
+    return err
+
+
+def test_known_reports_give_the_known_table(capsys):
+    code, out, err = generate(CASE, capsys)
+    print(err)
+    assert code == 0
+    assert RUN in out.replace("\n", " ")
+    table = rows_of(out)
+    assert table["row"] == ["row", "limit", "source", "tt", "ss_hot", "ff_cold", "ss_cold", "status"]
+    assert table["function_tt"] == ["function_tt", "at most 1 LSB", "transistors, extracted array",
+                                    "0.029 (+0.971)", "not run", "not run", "not run",
+                                    "tt only, met"]
+    assert table["full_scale"][1] == "at least 3.92, at most 4.08 mA"
+    assert table["full_scale"][3:6] == ["4.004 (+0.0759)", "3.995 (+0.0746)", "4.005 (+0.0753)"]
+    assert table["glitch"][3:6] == ["0.83 (+2.17)", "3.2 (-0.2)", "0.67 (+2.33)"]
+    assert table["glitch"][-1] == "missed, open"
+    assert table["power"][3] == "21.1 (+13.9)" and table["power"][-1] == "tt only, met"
+    assert table["settling"][3:5] == ["not run", "2.008 (-0.008)"]
+    assert table["settling"][-1] == "ss_hot only, stretch, missed"
+    assert table["circuit_spur_gap"][-1] == "stretch held by a goal, met"
+    assert table["logic_power"][2] == "routed layout"
+    assert table["sfdr_nyquist"][2] == "model"
+    assert table["array_dnl"][2:4] == ["extracted array", "0.05074 / 0.03001 (+0.249)"]
+    assert table["array_dnl"][-1] == "2 samples, tt only, met"
+    assert table["placement_bowl"][1] == "at most 1 ratio"
+
+
+def test_samples_keep_their_order_and_the_margin_is_the_worse_ones(capsys):
+    _, out, _ = generate(CASE, capsys)
+    table = rows_of(out)
+
+    # dnl: sample 1 worse at tt and ff_cold, sample 2 at ss_hot
+    assert table["dnl"][3:6] == ["0.032 / 0.023 (+0.268)", "0.016 / 0.024 (+0.276)",
+                                 "0.118 / 0.026 (+0.182)"]
+
+    # sfdr_nyquist has a lower limit: the smaller sample is the worse
+    assert table["sfdr_nyquist"][3:6] == ["55.1 / 53.2 (+3.2)", "52 / 54 (+2)",
+                                          "51.4 / 51.9 (+1.4)"]
+
+
+def test_goals_and_verdicts(capsys):
+    _, out, _ = generate(CASE, capsys)
+    table = rows_of(out)
+    total = table["total_power_mw = spec.power + spec.logic_power"]
+    assert total[1:] == ["at most 35 mW", "transistors and routed layout", "22.02 mW", "+13",
+                         "goal, met"]
+    assert table["spec.circuit_spur_gap"][3:] == ["2.5 dB", "+0.5", "goal, met"]
+    assert "SIGNOFF OPEN tansy (not signed off): 3 passed; open: spec" in out
+    assert "SIGNOFF PASS src_array: 6 passed; not applicable: lef, rebuilt, goals" in out
+    assert "fail glitch: 3.2 pV*s (at most 3) at ss_hot" in out
+
+
+def test_missing_report_fails(case, capsys):
+    (case / "runs/src_array/report.json").unlink()
+    fails(case, capsys, "src_array/report.json")
+
+
+def test_garbled_report_fails(case, capsys):
+    path = case / "runs/tansy/report.json"
+    path.write_text(path.read_text()[:2000])
+    fails(case, capsys, "tansy/report.json")
+
+
+def test_report_without_checks_fails(case, capsys):
+    path = case / "runs/tansy/report.json"
+    report = json.loads(path.read_text())
+    del report["checks"]
+    path.write_text(json.dumps(report))
+    fails(case, capsys, "no checks")
+
+
+def test_partial_run_fails(case, capsys):
+    path = case / "runs/tansy/report.json"
+    report = json.loads(path.read_text())
+    report["verdict"], report["not_run"] = "PARTIAL", ["faults"]
+    path.write_text(json.dumps(report))
+    fails(case, capsys, "partial run")
+
+
+def drop_line(path, text):
+    lines = path.read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not line.startswith(text)]
+    assert len(kept) == len(lines) - 1
+    path.write_text("".join(kept))
+
+
+def test_missing_corner_figure_fails(case, capsys):
+    drop_line(case / "runs/tansy/spec/values.csv", "full_scale,ff_cold,")
+    fails(case, capsys, "row full_scale has no figure at ff_cold")
+
+
+def test_missing_sample_fails(case, capsys):
+    drop_line(case / "runs/tansy/spec/values.csv", "dnl,ss_hot sample 2,")
+    fails(case, capsys, "row dnl has no figure at ss_hot sample 2")
+
+
+def test_garbled_value_fails(case, capsys):
+    path = case / "runs/tansy/spec/values.csv"
+    path.write_text(path.read_text().replace("glitch,tt,0.83,", "glitch,tt,nan,"))
+    fails(case, capsys, "is not a corner and a number")
+
+
+def test_missing_value_table_fails(case, capsys):
+    (case / "runs/src_array/spec/values.csv").unlink()
+    fails(case, capsys, "values.csv")
+
+
+def test_row_missing_from_the_run_fails(case, capsys):
+    path = case / "runs/tansy/report.json"
+    report = json.loads(path.read_text())
+    items = report["checks"]["spec"]["items"]
+    report["checks"]["spec"]["items"] = [item for item in items if item["name"] != "power"]
+    path.write_text(json.dumps(report))
+    fails(case, capsys, "row power is not in the spec check")
+
+
+def test_row_added_since_the_run_fails(case, capsys):
+    with open(case / "signoff/tansy.toml", "a") as config:
+        config.write('\n[[spec]]\nname = "enable_start"\nfigure = "startup.start_ns"\n'
+                     'max = 1000\nunit = "ns"\n')
+    fails(case, capsys, "row enable_start is not in the spec check")
+
+
+def test_limit_changed_since_the_run_fails(case, capsys):
+    path = case / "signoff/tansy.limits.toml"
+    path.write_text(path.read_text().replace("max = 0.3", "max = 0.25"))
+    fails(case, capsys, "row dnl was judged at most 0.3")
+
+
+def test_figure_unlike_the_value_table_fails(case, capsys):
+    path = case / "runs/tansy/report.json"
+    path.write_text(path.read_text().replace('"spec.glitch": 3.2,', '"spec.glitch": 0.83,'))
+    fails(case, capsys, "row glitch: the report's figure 0.83")
+
+
+def test_fill_puts_the_table_between_the_markers(tmp_path, capsys):
+    document = tmp_path / "datasheet.md"
+    document.write_text(f"# title\n\n{results.BEGIN}\nold table\n{results.END}\n\nafter\n")
+    code = results.main([*reports(CASE), "--root", str(CASE), "--run", RUN,
+                         "--fill", str(document)])
+    assert code == 0
+    text = document.read_text()
+    assert "old table" not in text
+    assert text.startswith(f"# title\n\n{results.BEGIN}\nGenerated by doc/results.py")
+    assert text.endswith(f"```\n{results.END}\n\nafter\n")
+    assert "| dnl |" in text
+
+
+def test_fill_without_markers_fails(tmp_path, capsys):
+    document = tmp_path / "datasheet.md"
+    document.write_text("# title\n")
+    code = results.main([*reports(CASE), "--root", str(CASE), "--run", RUN,
+                         "--fill", str(document)])
+    assert code == 1
+    assert document.read_text() == "# title\n"
+    assert "no single pair of lines" in capsys.readouterr().err
+
+
+def test_command_line_exits_1_on_a_missing_report(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "doc" / "results.py"),
+                             str(tmp_path / "report.json"), "--root", str(CASE), "--run", RUN],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "report.json" in result.stderr
+
+
+def test_same_report_twice_fails(capsys):
+    tansy = reports(CASE)[0]
+    code = results.main([tansy, tansy, "--root", str(CASE), "--run", RUN])
+    assert code == 1
+    assert "a second report of tansy" in capsys.readouterr().err
