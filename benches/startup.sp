@@ -4,7 +4,8 @@ tansy start-up from EN
 .include $ROOT/benches/dac_fixture.sp
 .include $ROOT/build/stimuli/startup.inc
 
-.options klu
+* trap reads start_ns within 0.02 ns of gear at tt and takes two thirds of the time
+.options klu method=trap
 .tran 50p {t_stop} 0 50p
 .control
 set wr_singlescale

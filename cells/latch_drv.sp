@@ -32,9 +32,11 @@ XMSP1 S SB VDDA VDDA sg13_hv_pmos w=1.5u l=0.45u ng=2
 XMSP2 SB S VDDA VDDA sg13_hv_pmos w=1.5u l=0.45u ng=2
 XMSK1 S SB VSS VSS sg13_hv_nmos w=0.3u l=0.9u ng=1
 XMSK2 SB S VSS VSS sg13_hv_nmos w=0.3u l=0.9u ng=1
-* dummy loads: MIM at 1.5 fF/um^2, the kit's least square (1.14 um, ~2 fF) at the MSB, ~9 fF at the
-* LSB in place of the MSB's pull-up gate, so that every slave carries the same load and switches with the MSB
-.param su=max(scale, 0.0625) aload={1.3 + 4.5*(1 - su)/0.9375}
+* dummy loads: MIM at 1.5 fF/um^2, the kit's least square (1.14 um, ~2 fF) at the MSB, ~15 fF at the
+* LSB. The LSB's share was set in the core's switching deck, on the instants at which the currents
+* move: at ~9 fF (the MSB's pull-up gate) the LSB currents moved up to 44 ps before the MSB's;
+* at ~15 fF they move within 15 ps of them at every corner.
+.param su=max(scale, 0.0625) aload={1.3 + 8.6*(1 - su)/0.9375}
 XCS S VSS cap_cmim w={sqrt(aload)*1u} l={sqrt(aload)*1u}
 XCSB SB VSS cap_cmim w={sqrt(aload)*1u} l={sqrt(aload)*1u}
 

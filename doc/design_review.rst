@@ -227,7 +227,10 @@ short decks (clk_drv alone, one latch_drv behind it) and by rerunning the placem
      - Keep the locked row and add a goal on the circuit part of the spectrum: both spectra
        less the ideal record's complex spectrum, largest spurs on the same bins within 3 dB.
      - The sfdr command runs the model on the k = 13 record at its corner and prints
-       ``circuit_spur_dbc``, ``model_spur_dbc`` and ``spur_gap_db`` (1.52 dB at tt, signoff sim);
+       ``circuit_spur_dbc``, ``model_spur_dbc`` and ``spur_gap_db`` (0.26 to 2.02 dB at the four
+       corners, circuit spurs -76.0 to -79.9 dBc, signoff sim);
        the stretch row ``circuit_spur_gap`` and its goal hold it within 3 dB. The planted fault
-       ``lsb_slave_load`` (LSB slave dummy load 45 for 4.5) skews the LSB switches by about
-       300 ps and takes ``sfdr_nyquist`` below 50 dBc at tt.
+       ``lsb_slave_load`` (LSB share of the slave dummy load 86 for 8.6) moves the LSB currents
+       400 to 1055 ps late and takes ``sfdr_nyquist`` to 42.1 to 48.6 dBc at every corner
+       (``signoff sim`` of a patched copy, model). The model switches each source at its gate
+       crossing plus its group's current lag, read from the area of that group's output step.

@@ -3,9 +3,10 @@
 NOISE_CORNERS := tt ss_hot
 PLOTS_ROOT ?= build/signoff/tansy
 PLOTS_RUN ?= signoff run in $(PLOTS_ROOT)
+RESULTS_ROOT ?= .
 PLOTS_PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,$(PYTHON))
 
-.PHONY: noise plots
+.PHONY: noise plots results
 
 # .noise of the current path at code 128, one corner a run, outside CI
 noise: build/gds/src_array.gds
@@ -18,3 +19,8 @@ noise: build/gds/src_array.gds
 # typical curves from the run folders of one signoff run, and the array's picture
 plots: layout-plot
 	$(PLOTS_PYTHON) doc/plots/make_plots.py $(PLOTS_ROOT) --run "$(PLOTS_RUN)"
+
+# the datasheet's results table from the reports of one signoff run of each configuration
+results:
+	$(PYTHON) doc/results.py $(PLOTS_ROOT)/report.json $(dir $(PLOTS_ROOT))src_array/report.json \
+	  --root $(RESULTS_ROOT) --run "$(PLOTS_RUN)" --fill doc/datasheet.md

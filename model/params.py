@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from meas.record import RecordError, read_point, read_wrdata
-from meas.waveform import crossing
+from meas.waveform import crossing, mean
+from meas.waveform import window as window_of
 
 from . import spice
 
@@ -28,9 +29,16 @@ SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 ARRAY_RECORDS = ["currents_high.txt", "currents_low.txt", "impedance_p.txt", "impedance_n.txt"]
 SWITCH_RECORDS = ["gates.txt"]
-KLU_MINUTES = 0.5
-# CLK falls of the switching deck: even sources take over from odd, then odd from even
-SWITCH_FALLS = (0.5e-9, 4.5e-9)
+KLU_MINUTES = 3
+# CLK falls of the switching deck: MSB on, LSB on, MSB off, LSB off
+SWITCH_FALLS = (0.5e-9, 8.5e-9, 16.5e-9, 24.5e-9)
+SWITCH_EVENTS = (("msb", "delay_on"), ("lsb", "delay_on"), ("msb", "delay_off"), ("lsb", "delay_off"))
+# After a fall the step's area runs until its settled level has been read, before the next
+# CLK rise reaches the latches (4.8 ns).
+STEP_AREA = 4.3e-9
+STEP_LEVEL = (3.8e-9, 4.3e-9)
+# the DAC's period, which the deck's doubles
+PERIOD = 4e-9
 # A slave latch stays open until the CLK rise has come through the clock path, so a slow gate
 # can still cross after the next rise at the pin; a crossing later than three quarters of a
 # period leaves the model's output samples no room before the next fall, and counts as none.
@@ -186,30 +194,50 @@ def array_parameters(folder):
     }
 
 
-def switching_instants(folder):
-    """Delay from each CLK fall at the pin to each switch pair's gate crossing, where its
-    current divides equally, for steering to OUTP (on) and back (off)."""
+def switching_instants(folder, tau):
+    """Delay from each CLK fall at the pin to the instant each source's current moves, for
+    steering to OUTP (on) and back (off).
+
+    Each switch pair's gate crossing gives its own instant. The current of a group moves later
+    or earlier than its gates cross (the common-source node and the gate feedthrough), so each
+    group and direction takes the lag of its output step: the area between the settled level
+    and the output, less the output pole's tau, is the delay of an ideal step with that area."""
     path = Path(folder) / "gates.txt"
-    signals = ["v(clk)"] + [f"v(xcore.g{side}{kind}{k})" for kind in "ml" for k in range(MSB) for side in "pn"]
-    period = SWITCH_FALLS[1] - SWITCH_FALLS[0]
-    wave = read_wrdata(path, required=signals, t_end=SWITCH_FALLS[-1] + SWITCH_WINDOW * period - 0.05e-9)
+    signals = ["v(clk)", "v(outp)", "v(outn)"]
+    signals += [f"v(xcore.g{side}{kind}{k})" for kind in "ml" for k in range(MSB) for side in "pn"]
+    wave = read_wrdata(path, required=signals, t_end=SWITCH_FALLS[-1] + STEP_LEVEL[1])
     time = wave["time"]
     vdd = float(np.max(wave["v(clk)"]))
     falls = [crossing(time, wave["v(clk)"], vdd / 2, nominal - 0.4e-9, rising=False) for nominal in SWITCH_FALLS]
-    delay_on = np.empty(SWITCHED)
-    delay_off = np.empty(SWITCHED)
-    for index in range(SWITCHED):
-        kind, k = ("m", index) if index < MSB else ("l", index - MSB)
-        drive = wave[f"v(xcore.gp{kind}{k})"] - wave[f"v(xcore.gn{kind}{k})"]
+    output = wave["v(outn)"] - wave["v(outp)"]
+    delays = {"delay_on": np.empty(SWITCHED), "delay_off": np.empty(SWITCHED)}
+    window = SWITCH_WINDOW * PERIOD
+    lags = {}
+    for (group, name), fall in zip(SWITCH_EVENTS, falls):
+        first = 0 if group == "msb" else MSB
+        rising = name == "delay_on"
 
-        # even sources turn on at the first fall and off at the second, odd ones the other way
-        on, off = (falls[0], falls[1]) if k % 2 == 0 else (falls[1], falls[0])
-        delay_on[index] = crossing(time, drive, 0.0, on, rising=True) - on
-        delay_off[index] = crossing(time, drive, 0.0, off, rising=False) - off
-    window = SWITCH_WINDOW * (falls[1] - falls[0])
-    if np.any(delay_on <= 0) or np.any(delay_off <= 0) or max(delay_on.max(), delay_off.max()) > window:
-        raise RecordError(f"{path}: switching delays outside 0..{window:.3g} s: a source did not switch on its fall")
-    return {"delay_on": delay_on, "delay_off": delay_off}
+        # gate crossings of the group's pairs
+        gates = np.empty(MSB)
+        for k in range(MSB):
+            kind = "m" if group == "msb" else "l"
+            drive = wave[f"v(xcore.gp{kind}{k})"] - wave[f"v(xcore.gn{kind}{k})"]
+            gates[k] = crossing(time, drive, 0.0, fall, rising=rising) - fall
+        if np.any(gates <= 0) or gates.max() > window:
+            raise RecordError(f"{path}: switching delays outside 0..{window:.3g} s: a {group} source "
+                              f"did not switch on its fall")
+
+        # the group's output step: settled levels before and after, area up to the next master flips
+        before = mean(time, output, fall - 0.15e-9, fall - 0.02e-9)
+        after = mean(time, output, fall + STEP_LEVEL[0], fall + STEP_LEVEL[1])
+        step = after - before
+        if abs(step) < 1e-3:
+            raise RecordError(f"{path}: the {group} step at {fall:.4g} s is {step * 1e3:.3g} mV: the group did not move")
+        t, v = window_of(time, output, fall, fall + STEP_AREA)
+        area = np.trapezoid(after - v, t)
+        lags[(group, name)] = area / step - tau - float(np.mean(gates))
+        delays[name][first:first + MSB] = gates + lags[(group, name)]
+    return delays
 
 
 def measure(folder, header, netlist, corner="", report=print):
@@ -230,4 +258,4 @@ def measure(folder, header, netlist, corner="", report=print):
         report(f"model: {error}; rerunning with the sparse solver")
         spice.run("benches/model_switch.sp", folder, "model_switch_sparse", header, netlist,
                   {"c_load": loads["c_load"]}, stdcells=True, records=SWITCH_RECORDS, sparse=True)
-    return Parameters(corner=corner, **array, **switching_instants(folder))
+    return Parameters(corner=corner, **array, **switching_instants(folder, array["r_term"] * array["c_out"]))

@@ -265,27 +265,40 @@ def test_garbled_block_records_fail(tmp_path):
     with pytest.raises(RecordError):
         params.array_parameters(tmp_path)
     with pytest.raises(RecordError):
-        params.switching_instants(tmp_path)
+        params.switching_instants(tmp_path, TAU)
 
 
-def write_gates(path, delay_on, delay_off, stop=7.5e-9, step=5e-12, vdd=1.2, swing=1.0):
-    """A switching record: CLK falls at the deck's two instants, each source's drive (gp - gn)
-    a 40 ps ramp through zero at its fall plus its delay, on for even sources at the first fall."""
-    time = np.arange(0.0, stop + step / 2, step)
+TAU = R_TERM * C_OUT
+
+
+def write_gates(path, gate_on, gate_off, lag=(0.0, 0.0, 0.0, 0.0), step=5e-12, vdd=1.2, swing=1.0):
+    """A switching record of the deck's four events (MSB on, LSB on, MSB off, LSB off): each
+    pair's drive (gp - gn) a 40 ps ramp through zero at its fall plus its gate delay, and the
+    differential output the sum of every source's step at its gate crossing plus its group's
+    lag, through the output pole."""
     falls = params.SWITCH_FALLS
-    edges = [falls[0], falls[0] + 2e-9, falls[1], falls[1] + 2e-9]
+    stop = falls[-1] + params.STEP_AREA + 0.2e-9
+    time = np.arange(0.0, stop + step / 2, step)
+    edges = [t + shift for t in falls for shift in (0.0, 4e-9)]
     clk = np.interp(time, [0.0] + [t + d for t in edges for d in (-50e-12, 50e-12)] + [stop],
-                    [vdd, vdd, 0, 0, vdd, vdd, 0, 0, vdd, vdd])
+                    [vdd, vdd] + [0, 0, vdd, vdd] * len(falls))
     columns = {"time": time, "v(clk)": clk}
+    output = np.zeros_like(time)
     for index in range(params.SWITCHED):
         kind, k = ("m", index) if index < params.MSB else ("l", index - params.MSB)
-        on, off = (falls[0], falls[1]) if k % 2 == 0 else (falls[1], falls[0])
-        t_on, t_off = on + delay_on[index], off + delay_off[index]
+        group = 0 if kind == "m" else 1
+        t_on = falls[group] + gate_on[index]
+        t_off = falls[group + 2] + gate_off[index]
         rise = np.clip((time - t_on) / 40e-12, -1.0, 1.0)
         fall = np.clip((time - t_off) / 40e-12, -1.0, 1.0)
-        drive = swing * (np.minimum(rise, -fall) if t_on < t_off else np.maximum(rise, -fall))
+        drive = swing * np.minimum(rise, -fall)
         columns[f"v(xcore.gp{kind}{k})"] = drive / 2
         columns[f"v(xcore.gn{kind}{k})"] = -drive / 2
+        height = swing * 2 * R_TERM * UNIT * (16 if kind == "m" else 1)
+        for instant, sign in ((t_on + lag[group], 1.0), (t_off + lag[group + 2], -1.0)):
+            output += sign * height * np.where(time > instant, 1 - np.exp(-(time - instant) / TAU), 0.0)
+    columns["v(outp)"] = 3.3 - output / 2
+    columns["v(outn)"] = 3.3 + output / 2
     names = list(columns)
     rows = np.column_stack([columns[name] for name in names])
     lines = [" ".join(names)] + [" ".join(f"{value:.12g}" for value in row) for row in rows]
@@ -293,32 +306,54 @@ def write_gates(path, delay_on, delay_off, stop=7.5e-9, step=5e-12, vdd=1.2, swi
 
 
 def test_switching_instants_read_known_delays(tmp_path):
-    # MSB on 0.8 ns, off 0.9 ns; LSB on 0.76 ns, off 2.6 ns: later than half a period, inside
-    # the window a slave latch that stays open past the next CLK rise allows
-    delay_on = np.array([0.8e-9] * params.MSB + [0.76e-9] * params.MSB)
-    delay_off = np.array([0.9e-9] * params.MSB + [2.6e-9] * params.MSB)
-    write_gates(tmp_path / "gates.txt", delay_on, delay_off)
-    found = params.switching_instants(tmp_path)
-    assert found["delay_on"] == pytest.approx(delay_on, abs=1e-13)
-    assert found["delay_off"] == pytest.approx(delay_off, abs=1e-13)
+    # MSB on 0.8 ns, off 0.9 ns; LSB on 0.76 ns, off 2.3 ns: later than half a period, inside
+    # the window a slave latch that stays open past the next CLK rise allows; no lag
+    gate_on = np.array([0.8e-9] * params.MSB + [0.76e-9] * params.MSB)
+    gate_off = np.array([0.9e-9] * params.MSB + [2.3e-9] * params.MSB)
+    write_gates(tmp_path / "gates.txt", gate_on, gate_off)
+    found = params.switching_instants(tmp_path, TAU)
+    assert found["delay_on"] == pytest.approx(gate_on, abs=0.3e-12)
+    assert found["delay_off"] == pytest.approx(gate_off, abs=0.3e-12)
+
+
+def test_switching_instants_add_each_groups_current_lag(tmp_path):
+    # currents later than the gates by 5 ps (MSB on), 12 ps (MSB off), earlier by 20 ps (LSB on)
+    # and 8 ps (LSB off); each pair keeps its own crossing
+    gate_on = np.linspace(0.80e-9, 0.86e-9, params.SWITCHED)
+    gate_off = np.linspace(0.90e-9, 0.84e-9, params.SWITCHED)
+    lag = (5e-12, -20e-12, 12e-12, -8e-12)
+    write_gates(tmp_path / "gates.txt", gate_on, gate_off, lag)
+    found = params.switching_instants(tmp_path, TAU)
+    msb, lsb = slice(0, params.MSB), slice(params.MSB, params.SWITCHED)
+    assert found["delay_on"][msb] == pytest.approx(gate_on[msb] + lag[0], abs=0.3e-12)
+    assert found["delay_on"][lsb] == pytest.approx(gate_on[lsb] + lag[1], abs=0.3e-12)
+    assert found["delay_off"][msb] == pytest.approx(gate_off[msb] + lag[2], abs=0.3e-12)
+    assert found["delay_off"][lsb] == pytest.approx(gate_off[lsb] + lag[3], abs=0.3e-12)
+
+
+def test_switching_instants_take_the_output_pole_once(tmp_path):
+    # a tau twice the record's moves every instant by the difference
+    gate = np.full(params.SWITCHED, 0.8e-9)
+    write_gates(tmp_path / "gates.txt", gate, gate)
+    found = params.switching_instants(tmp_path, 2 * TAU)
+    assert found["delay_on"] == pytest.approx(gate - TAU, abs=0.3e-12)
 
 
 def test_switching_instants_fail_past_the_window(tmp_path):
     # one LSB source crosses 3.2 ns after its fall, past three quarters of the 4 ns period
-    delay_on = np.full(params.SWITCHED, 0.8e-9)
-    delay_off = np.full(params.SWITCHED, 0.8e-9)
-    delay_off[params.MSB + 3] = 3.2e-9
-    write_gates(tmp_path / "gates.txt", delay_on, delay_off)
+    gate_on = np.full(params.SWITCHED, 0.8e-9)
+    gate_off = np.full(params.SWITCHED, 0.8e-9)
+    gate_off[params.MSB + 3] = 3.2e-9
+    write_gates(tmp_path / "gates.txt", gate_on, gate_off)
     with pytest.raises(RecordError):
-        params.switching_instants(tmp_path)
+        params.switching_instants(tmp_path, TAU)
 
 
 def test_switching_instants_fail_on_a_source_that_never_moves(tmp_path):
-    delay_on = np.full(params.SWITCHED, 0.8e-9)
-    delay_off = np.full(params.SWITCHED, 0.8e-9)
-    write_gates(tmp_path / "gates.txt", delay_on, delay_off, swing=0.0)
+    gate = np.full(params.SWITCHED, 0.8e-9)
+    write_gates(tmp_path / "gates.txt", gate, gate, swing=0.0)
     with pytest.raises(RecordError):
-        params.switching_instants(tmp_path)
+        params.switching_instants(tmp_path, TAU)
 
 
 def test_output_load_is_read_from_the_fixture():

@@ -6,6 +6,8 @@ Each failure met while building tansy-steer, with its cause and the fix that wen
 
 | symptom | cause | fix |
 |---|---|---|
+| In the whole DAC the LSB switch pairs crossed about 36 ps before the MSB's at tt, and the 127-to-128 step was a doublet of 5.25 mV (glitch 0.83 pV*s) | the latch bench read 6.5 to 10 ps with its own loads, and the real steering cells as its loads did not reproduce the core's figure; the LSB slave's dummy load had been set equal to the MSB's pull-up gate rather than to the core's timing | the LSB share of the slave's dummy MIM was set in the core's own switching deck (the model command's, which reproduced the 36 ps): 6.8 um^2 in place of 4.5, so the LSB pairs cross within -17 to +15 ps of the MSB's at every corner and the glitch at tt reads 0.45 pV*s |
+| dnl at ff_cold, sample 1, read INL 1.25 LSB and DNL 0.118 LSB (sample 2: 0.036 and 0.026): the first 16 codes stepped short by up to 0.12 LSB and the error ramped back over the record | KLU's gmin stepping stopped on that sample, and the 300 ns transient operating point that took over left VLO, whose follower gate settles with a 245 ns time constant, short of its level | the fallback transient runs 2 us; convert at tt with the operating point forced through it (`optran 0 0 0`) reads err_lsb 0.020940 against 0.020937 and the same full scale, at 56 s more |
 | Bias dead: VBN at 0 V and the IBIAS pin at 2.5 kV in the block bench | IBIAS and VBC were separate ports with nothing between them inside bias | a 0.5 kohm rppd from IBIAS to VBC |
 | VLO rose 150 mV with 64 mV ripple under 0.3 mA of gate charge | the follower ran at low gm/ID and its 51 kohm gate node was pulled up through its own C_GS | follower at gm/ID 16 with 251 uA, 2 pF on its gate, 48 pF on VLO; the rise under load is still 49 to 68 mV (open, below) |
 | DREF floor missed at ss_hot with rppd -10 % (-66 mV margin) | the window between the DREF floor and the cascode V_DS floor was barely wider than +-10 % of IR | cascode 48 to 80 um, switch 10 to 12 um, R1 3.18 kohm |
@@ -31,12 +33,11 @@ Each failure met while building tansy-steer, with its cause and the fix that wen
 | symptom | cause | next step |
 |---|---|---|
 | CLK fall to switch crossing 1.33 ns at ss_hot against the plan's 1.2 ns (latch bench) | the clock path alone takes 848 ps there, leaving about 475 ps for four thick-oxide stages on the falling gate at VDDA 3.0 V and 85 C | tried: resized cross-coupled slave (1.34 to 1.36 ns), 6 um clock devices (1.42 to 1.44 ns, heavier clock lines), clocked-inverter slave (broke the master), smaller slave with stronger pre-drivers (1.28 ns, 1.33 ns with the MSB dummy MIM); the rest would have to come from clk_drv |
-| In the whole DAC the LSB falling gate starts about 40 ps before the MSB's, and the 127-to-128 step is a doublet of 5.25 mV at tt (glitch 0.83 pV*s, within the row) | not found: the latch bench reads 6.5 to 10 ps, and the real steering cells as its loads do not reproduce the whole-DAC figure | probe the gate lines, VLO and the clock lines in the whole DAC side by side with the latch bench |
+| `make latch-timing` stopped at ss_hot once the LSB slave's dummy load grew to ~15 fF: the hold bracket's late end (rising data 1.2 ns after the CLK fall) no longer read an undisturbed output | not found; the bench judges latches 1 and 16 and the LSB timing probes, whose slaves are now slower | widen the hold bracket and look at latch 16's output around 1.2 ns; the record in doc/runs stands from the earlier load |
 | The VLO shift from idle to full activity is 29.9 mV at ss_hot in the block bench, with a stand-in charge only 1.2 times the 26-device latch's 0.50 pC a period | the follower's V_SG still grows with the activity current, and the bias and VLO power is at 1.95 mW of its 2 mW plan | move part of each falling edge's charge from VLO to VSS in the latch, or spend more follower current |
 | VLO takes about 1 us to settle within 30 mV after EN rises and overshoots by up to 144 mV while VBN ramps | the follower's gate charges through 25.5 kohm into 9.6 pF | the held output current is unaffected; switching in the first microsecond sees a low VLO |
 | Bias start-up 420 to 534 ns in the block bench, above the plan's 500 ns at the hot corners (row 1 us) | VBN drives about 42 pF of unit gates | within the row; the whole-DAC startup bench is the figure that counts |
 | At ss_hot the convert bench reads 0.19 LSB of error that grows with the time each code is read (3.995 mA full scale); the codes read first (0, 255, 1, 254) sit on the line | the .nodeset of the fixture did not hold: the operating point still put every master at its metastable balance (M and MB at 1.33 V, both switch gates at VDDA), the latches resolved about 10 ns into the run, and the kick pulled VBN down 0.65 mV, which recovered over about 200 ns and raised every unit current by 0.16 % while the codes were read; VLO and the off switch play no part (the off MSB switch leaks 0.6 nA at ss_hot) | the fixture holds the latch nodes with .ic: VBN stays within 10 uV of its operating point, and convert reads 0.050 LSB at ss_hot |
-| dnl at ff_cold, sample 1, read INL 1.25 LSB and DNL 0.118 LSB (sample 2: 0.036 and 0.026): the first 16 codes stepped short by up to 0.12 LSB and the error ramped back over the record | KLU's gmin stepping stopped on that sample, and the 300 ns transient operating point that took over left VLO, whose follower gate settles with a 245 ns time constant, short of its level | lengthen the fallback to about 2 us (open) |
 
 ## Layout
 
@@ -80,4 +81,6 @@ Each failure met while building tansy-steer, with its cause and the fix that wen
 | The first 1000-draw model run took 30 s for the tone | one process a source, two exp() per event, and the RTL decoders in every draw | exponential steps with precomputed factors and a decode table: 17 s |
 | The model's coarse output grid read the circuit spur 0.7 dB low | straight lines across the exponential tail shorten the apparent skew | the single-run comparison in the sfdr command runs the model with `+fine_grid` |
 | The model switching deck stopped with a singular matrix at a slave tail node and at the array dummies' internal nodes (ff_cold) | a node floats while CKB is low, and KLU has no pivot floor | `.ic` on the slave, master and clock nodes and `rshunt=1e12` in that deck, and the sparse solver as fallback when KLU still fails (ss_cold sample 1) |
+| The planted fault lsb_slave_load gave no figure at ss_hot in CI (`no crossing of 0 after 4.501e-09 s`), so signoff could not see the row fail | the switching deck ended 2 ns after its last CLK fall and the model's parameters refused any crossing later than half a period, while a slave latch stays open until the next CLK rise has come through the clock path | the deck runs long enough for a crossing up to three quarters of a period after its fall, which the model's output grid still allows, and later ones fail |
+| With the LSB pairs crossing with the MSB's, the circuit's largest spur near fs/10 beside the ideal record's (-72.6 dBc at bin 63, tt) stood 11 dB above the model's, on odd bins | the model switched each source at its gate crossing, but the currents do not move there: per switching event the transistor output carried an area that a fit over the tone's 128 periods put at about 5 ps late per MSB unit and 14 ps early per LSB unit | the switching deck moves each group alone (MSB on, LSB on, MSB off, LSB off, at twice the DAC's period so that each step settles before the next CLK rise), and each group and direction takes the lag of its output step's area on top of its pairs' own crossings |
 | `import model` in the unit tests found the command script `benches/model.py` | other tests put `benches/` on the path | the script is `benches/model_command.py` |

@@ -100,6 +100,31 @@ time, at 3.7 Newton iterations a point; trap cut the points 1.3 times, `xtrtol` 
 `reltol` 2e-3 1.24 times, while a 100 ps largest step raised the iterations a point and ran
 slower.
 
+## Attempts on the budget after the model and the flow
+
+The clean-clone run of commit d31b8c5 (the model, the flow and the settings above, 2026-12-23,
+8 runs at once on 8 cores) summed 300.3 core-minutes of simulation over 59 runs; startup alone
+took 18.9 to 20.9 minutes a corner. It failed on the planted fault lsb_slave_load, whose switching deck
+ended before the late LSB gates crossed at ss_hot (`doc/failures.md`). Further runs at tt on 2026-12-23, with
+`signoff sim` on copies of the decks, 5 to 9 runs sharing the 8 cores:
+
+| deck | settings | figure | wall time | against the reference | taken |
+|---|---|---|---|---|---|
+| startup | gear, 50 ps, `xtrtol` 7 (reference) | start_ns 459.046 | 27.9 min, 23,802 points | reference | |
+| startup | trap, 50 ps, `xtrtol` 7 | start_ns 459.06 | 18.3 min, 18,986 points | within 0.02 ns, 1.5 times faster | yes |
+| dnl | trap, 50 ps, `xtrtol` 20 (reference) | dnl_lsb 0.002639, inl_lsb 0.00333 | 15.8 min | reference | kept |
+| dnl | the same with `reltol` 2e-3 | dnl_lsb 0.002642, inl_lsb 0.00309 | 14.6 min | within 0.0003 LSB, 1.08 times faster | no: within the spread of a loaded machine |
+| dnl | trap, 250 ps, `xtrtol` 10 | | stopped after 19 CPU minutes | already slower than the reference | no |
+| convert | operating point forced through the 2 us transient (`optran 0 0 0`) | err_lsb 0.020940 | 3.5 min | 0.000003 LSB from the direct operating point (2.5 min) | the fallback costs about a minute when taken |
+
+Startup runs 26.5 time points a nanosecond from EN to the end, evenly: about 80 of the roughly
+105 points of each 4 ns period are set by the 50 ps largest step, because the clock runs
+throughout, and the start itself (459 ns at tt) is set by VBN settling with a time constant of
+about 55 ns into the 42 pF of unit gates. A shorter deck needs a faster bias, which would change
+the mirror that every unit hangs on, and was not attempted here. The model's switching deck grew
+from 7.5 ns to 29 ns (four group steps at twice the DAC's period, `doc/failures.md`), which
+costs about a minute more in each of its runs.
+
 ## Clean-clone run
 
 `.ci/run` on a fresh clone of commit 2676fae, with an empty HOME and ../shared beside it, on
