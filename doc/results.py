@@ -55,8 +55,10 @@ LEGEND = {
     "extracted array": "the drawn src_array alone, extracted (C only)",
     "array geometry": "unit centres read from the drawn src_array GDS",
     "transistors and routed layout": "the power row and the routed logic's estimate added",
-    "schematic": "transistor schematics, no layout",
 }
+
+# rows whose figure no SPICE corner bears on, shown in the first corner's column
+UNCORNERED = {"RTL": "no SPICE corner", "routed layout": "the kit's Liberty corners"}
 
 UNITS = {"mw": "mW", "uw": "uW", "db": "dB", "dbc": "dBc", "ns": "ns", "ps": "ps", "ua": "uA",
          "ma": "mA", "lsb": "LSB", "pvs": "pV*s"}
@@ -258,7 +260,7 @@ def number(value):
 
 
 def signed(value):
-    return f"{value:+.3g}"
+    return f"{value + 0.0:+.3g}"
 
 
 def cell(row, per_sample):
@@ -374,11 +376,13 @@ def table(reports, root, run):
         if row.get("stretch"):
             held = f"spec.{row['name']}" in [goal["figure"] for goal in config["goal"]]
             status.insert(0, "stretch" + " held by a goal" * held)
-        if len(judged) == 1 and len(config["corner"]) > 1:
+        if SOURCES[row["name"]] in UNCORNERED:
+            status.insert(0, UNCORNERED[SOURCES[row["name"]]])
+        elif len(judged) == 1 and len(config["corner"]) > 1:
             status.insert(0, f"{judged[0]} only")
         if row.get("samples"):
             status.insert(0, f"{row['samples']} samples")
-        source = "schematic" if schematic else SOURCES[row["name"]]
+        source = SOURCES[row["name"]]
         cells = [cell(row, per_corner[corner]) if corner in per_corner else "not run"
                  for corner in corners]
         lines.append(f"| {row['name']} | {limit_text(row)} | {source} | " + " | ".join(cells)
@@ -388,7 +392,7 @@ def table(reports, root, run):
                        "samples gives sample 1 / sample 2 and the margin of the worse. The sources "
                        "are:"), ""]
     # sources, goals and verdicts
-    used = dict.fromkeys("schematic" if one[6] else SOURCES[one[2]["name"]] for one in rows)
+    used = dict.fromkeys(SOURCES[one[2]["name"]] for one in rows)
     used.update(dict.fromkeys(goal_source(goal) for _, _, goal, _, _ in goals))
     lines += [wrap(f"- {name}: {LEGEND[name]}", indent="  ") for name in used]
     if goals:

@@ -125,7 +125,83 @@ the mirror that every unit hangs on, and was not attempted here. The model's swi
 from 7.5 ns to 29 ns (four group steps at twice the DAC's period, `doc/failures.md`), which
 costs about a minute more in each of its runs.
 
-## Clean-clone run
+## Clean-clone run of commit 0be9f74
+
+`.ci/run` on a fresh clone of commit 0be9f74, with an empty HOME and ../shared beside it, on
+2026-12-23 on this 8-core machine (signoff running up to 8 simulations at once): exit 0 after
+3150 s (53 minutes). Both configurations ended SIGNOFF PASS; the settling stretch row was missed
+(2.014 ns at ss_hot) and stands in `signoff/pending`. The table is what `.ci/run` printed.
+
+| configuration | bench | run | wall time (min) |
+|---|---|---|---|
+| src_array | faults | drain_on_next_track | 0.1 |
+| src_array | spec/array | tt_sample_1 | 0.0 |
+| src_array | spec/array | tt_sample_2 | 0.0 |
+| src_array | spec/placement | ff_cold | 0.0 |
+| src_array | spec/placement | ss_cold | 0.0 |
+| src_array | spec/placement | ss_hot | 0.0 |
+| src_array | spec/placement | tt | 0.0 |
+| tansy | faults/lsb_slave_load/run/spec/model | ff_cold_sample_1 | 2.5 |
+| tansy | faults/lsb_slave_load/run/spec/model | ff_cold_sample_2 | 2.5 |
+| tansy | faults/lsb_slave_load/run/spec/model | ss_cold_sample_1 | 1.8 |
+| tansy | faults/lsb_slave_load/run/spec/model | ss_cold_sample_2 | 2.0 |
+| tansy | faults/lsb_slave_load/run/spec/model | ss_hot_sample_1 | 1.7 |
+| tansy | faults/lsb_slave_load/run/spec/model | ss_hot_sample_2 | 1.6 |
+| tansy | faults/lsb_slave_load/run/spec/model | tt_sample_1 | 1.8 |
+| tansy | faults/lsb_slave_load/run/spec/model | tt_sample_2 | 1.8 |
+| tansy | faults/q2_map_slip/run/spec/logic | tt | 0.0 |
+| tansy | faults/swapped_msb_outputs/run/spec/convert | tt | 1.9 |
+| tansy | spec/blk_vdda_ramp | ff_cold | 0.2 |
+| tansy | spec/blk_vdda_ramp | ss_cold | 0.2 |
+| tansy | spec/blk_vdda_ramp | ss_hot | 0.2 |
+| tansy | spec/blk_vdda_ramp | tt | 0.3 |
+| tansy | spec/convert | ff_cold | 2.7 |
+| tansy | spec/convert | ss_cold | 2.4 |
+| tansy | spec/convert | ss_hot | 2.5 |
+| tansy | spec/convert | tt | 2.6 |
+| tansy | spec/dnl | ff_cold_sample_1 | 22.1 |
+| tansy | spec/dnl | ff_cold_sample_2 | 22.0 |
+| tansy | spec/dnl | ss_cold_sample_1 | 19.8 |
+| tansy | spec/dnl | ss_cold_sample_2 | 20.3 |
+| tansy | spec/dnl | ss_hot_sample_1 | 18.1 |
+| tansy | spec/dnl | ss_hot_sample_2 | 17.4 |
+| tansy | spec/dnl | tt_sample_1 | 17.8 |
+| tansy | spec/dnl | tt_sample_2 | 19.1 |
+| tansy | spec/flow | tt | 2.1 |
+| tansy | spec/glitch | ff_cold | 4.4 |
+| tansy | spec/glitch | ss_cold | 3.6 |
+| tansy | spec/glitch | ss_hot | 2.7 |
+| tansy | spec/glitch | tt | 3.3 |
+| tansy | spec/logic | tt | 0.0 |
+| tansy | spec/model | ff_cold_sample_1 | 3.6 |
+| tansy | spec/model | ff_cold_sample_2 | 3.7 |
+| tansy | spec/model | ss_cold_sample_1 | 2.4 |
+| tansy | spec/model | ss_cold_sample_2 | 2.4 |
+| tansy | spec/model | ss_hot_sample_1 | 1.8 |
+| tansy | spec/model | ss_hot_sample_2 | 1.8 |
+| tansy | spec/model | tt_sample_1 | 2.2 |
+| tansy | spec/model | tt_sample_2 | 2.5 |
+| tansy | spec/settle | ss_hot | 4.0 |
+| tansy | spec/sfdr | ff_cold | 15.9 |
+| tansy | spec/sfdr | ss_cold | 13.6 |
+| tansy | spec/sfdr | ss_hot | 12.2 |
+| tansy | spec/sfdr | tt | 13.2 |
+| tansy | spec/startup | ff_cold | 18.9 |
+| tansy | spec/startup | ss_cold | 20.1 |
+| tansy | spec/startup | ss_hot | 14.9 |
+| tansy | spec/startup | tt | 18.3 |
+| src_array | drc |  | 0.2 |
+| src_array | lvs |  | 0.1 |
+| src_array | pex |  | 0.1 |
+| all | | 59 runs | 353.2 core-minutes |
+
+The simulations needed 353.2 core-minutes against the plan's 190: the eight dnl runs 157, the four
+startup runs 72 and the four sfdr runs 55. Each run's wall time counts the loading of 8 runs on 8
+cores, which the slices above put at 1.2 to 1.5 times an idle run. On a 2-core machine the whole
+`.ci/run` would take about three hours, beyond CI's 120 minutes, so the budget stays open in
+`signoff/pending` (`ci_time`).
+
+## Clean-clone run of commit 2676fae
 
 `.ci/run` on a fresh clone of commit 2676fae, with an empty HOME and ../shared beside it, on
 2026-12-23 on this 8-core machine (signoff running up to 8 simulations at once): exit 0 after
