@@ -274,13 +274,20 @@ echo "clk_power_mw = $&clk_power_mw"
 echo "q_vlo_msb_fc = $&q_vlo_msb_fc"
 echo "q_vlo_lsb_fc = $&q_vlo_lsb_fc"
 
-* probe checks: crossed 50 ps after latch 1, and settled 0.4 ns after it until the next fall
+* probe checks: crossed 50 ps after latch 1, and settled 0.4 ns after it until the next fall;
+* the LSB probes against latch 16, whose heavier slave load crosses its gates later by design
 let ta = tcr2 + 50p
 let tb = tcr2 + 400p
 set tb_s = "$&tb"
 let thr = 0.5*sw
 set ta_s = "$&ta"
 set thr_s = "$&thr"
+let ta16 = tcr16_2 + 50p
+let tb16 = tcr16_2 + 400p
+let thr16 = 0.5*sw16
+set ta16_s = "$&ta16"
+set tb16_s = "$&tb16"
+set thr16_s = "$&thr16"
 
 * data check and timing probes on a uniform grid
 linearize v(gp1) v(gn1) v(gp15) v(gn15) v(gp16) v(gn16) v(gp30) v(gn30)
@@ -290,6 +297,9 @@ let ia = floor($ta_s/dt + 0.5)
 let ia2 = floor($tb_s/dt + 0.5)
 let ib = floor(15.95n/dt + 0.5)
 let thr = $thr_s
+let ja = floor($ta16_s/dt + 0.5)
+let ja2 = floor($tb16_s/dt + 0.5)
+let thr16 = $thr16_s
 compose bits values 1 0 1 0 0 1
 let latch_errors = 0
 let k = 1
@@ -316,10 +326,10 @@ let suf1_ok = ((v(gn10)[ia] - v(gp10)[ia]) gt 0) * (vecmin((v(gn10)[ia2,ib] - v(
 let suf2_ok = ((v(gn11)[ia] - v(gp11)[ia]) gt 0) * (vecmin((v(gn11)[ia2,ib] - v(gp11)[ia2,ib])) gt thr)
 let suf3_ok = ((v(gn12)[ia] - v(gp12)[ia]) gt 0) * (vecmin((v(gn12)[ia2,ib] - v(gp12)[ia2,ib])) gt thr)
 let suf4_ok = ((v(gn13)[ia] - v(gp13)[ia]) gt 0) * (vecmin((v(gn13)[ia2,ib] - v(gp13)[ia2,ib])) gt thr)
-let hdr1_ok = ((v(gn17)[ia] - v(gp17)[ia]) gt 0) * (vecmin((v(gn17)[ia2,ib] - v(gp17)[ia2,ib])) gt thr)
-let hdr2_ok = ((v(gn18)[ia] - v(gp18)[ia]) gt 0) * (vecmin((v(gn18)[ia2,ib] - v(gp18)[ia2,ib])) gt thr)
-let hdr3_ok = ((v(gn19)[ia] - v(gp19)[ia]) gt 0) * (vecmin((v(gn19)[ia2,ib] - v(gp19)[ia2,ib])) gt thr)
-let hdr4_ok = ((v(gn20)[ia] - v(gp20)[ia]) gt 0) * (vecmin((v(gn20)[ia2,ib] - v(gp20)[ia2,ib])) gt thr)
+let hdr1_ok = ((v(gn17)[ja] - v(gp17)[ja]) gt 0) * (vecmin((v(gn17)[ja2,ib] - v(gp17)[ja2,ib])) gt thr16)
+let hdr2_ok = ((v(gn18)[ja] - v(gp18)[ja]) gt 0) * (vecmin((v(gn18)[ja2,ib] - v(gp18)[ja2,ib])) gt thr16)
+let hdr3_ok = ((v(gn19)[ja] - v(gp19)[ja]) gt 0) * (vecmin((v(gn19)[ja2,ib] - v(gp19)[ja2,ib])) gt thr16)
+let hdr4_ok = ((v(gn20)[ja] - v(gp20)[ja]) gt 0) * (vecmin((v(gn20)[ja2,ib] - v(gp20)[ja2,ib])) gt thr16)
 echo "latch_errors = $&latch_errors"
 echo "sur1_ok = $&sur1_ok"
 echo "sur2_ok = $&sur2_ok"

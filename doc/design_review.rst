@@ -52,6 +52,10 @@ First review
      - Clock tree <= 15 ps and MSB against LSB driver <= 25 ps; budget recomputed at the 1.75 mV
        LSB of ss_hot.
      - The glitch bench at every corner (signoff); switching instants per block, later (model).
+       The driver skew is held on the instants at which the currents move: the model command's
+       switching deck reads the LSB currents within -14 to +15 ps of the MSB's at every corner
+       (clean-clone run of 0be9f74), while the latch bench's gate crossings stand 93 ps apart at
+       ss_hot on purpose (pending ``latch_gate_skew``); glitch 0.27 to 0.81 pV*s.
    * - R5
      - The switch common source ignored body effect: SRC about VDDA - 1.3 V and a low crossing
        dips it by 0.27 V at ss_cold.

@@ -6,7 +6,8 @@ Each failure met while building tansy-steer, with its cause and the fix that wen
 
 | symptom | cause | fix |
 |---|---|---|
-| In the whole DAC the LSB switch pairs crossed about 36 ps before the MSB's at tt, and the 127-to-128 step was a doublet of 5.25 mV (glitch 0.83 pV*s) | the latch bench read 6.5 to 10 ps with its own loads, and the real steering cells as its loads did not reproduce the core's figure; the LSB slave's dummy load had been set equal to the MSB's pull-up gate rather than to the core's timing | the LSB share of the slave's dummy MIM was set in the core's own switching deck (the model command's, which reproduced the 36 ps): 6.8 um^2 in place of 4.5, so the LSB pairs cross within -17 to +15 ps of the MSB's at every corner and the glitch at tt reads 0.45 pV*s |
+| `make latch-timing` stopped at ss_hot once the LSB slave's dummy load grew to ~15 fF: the hold bracket's late end no longer passed | the LSB hold probes (latches 17 to 20) were judged against the crossing of MSB latch 1, which the LSB gates now follow by design | the LSB probes are judged against LSB latch 16; hold and setup read as before (ss_hot 936 and 460 ps), and the record shows the gate skew the load sets (93 ps at ss_hot) |
+| In the whole DAC the LSB switch pairs crossed about 36 ps before the MSB's at tt, and the 127-to-128 step was a doublet of 5.25 mV (glitch 0.83 pV*s) | the latch bench read 6.5 to 10 ps with its own loads, and the real steering cells as its loads did not reproduce the core's figure; the LSB slave's dummy load had been set equal to the MSB's pull-up gate rather than to the core's timing | the LSB share of the slave's dummy MIM was set in the core's own switching deck (the model command's, which reproduced the 36 ps), on the instants at which the currents move (see the model's row below): 8.6 um^2 in place of 4.5, so the LSB currents move within -14 to +15 ps of the MSB's at every corner, and the glitch reads 0.27, 0.81, 0.40 and 0.30 pV*s at tt, ss_hot, ss_cold and ff_cold (0.83, 1.00, 0.78 and 0.67 before; clean-clone run of 0be9f74) |
 | dnl at ff_cold, sample 1, read INL 1.25 LSB and DNL 0.118 LSB (sample 2: 0.036 and 0.026): the first 16 codes stepped short by up to 0.12 LSB and the error ramped back over the record | KLU's gmin stepping stopped on that sample, and the 300 ns transient operating point that took over left VLO, whose follower gate settles with a 245 ns time constant, short of its level | the fallback transient runs 2 us; convert at tt with the operating point forced through it (`optran 0 0 0`) reads err_lsb 0.020940 against 0.020937 and the same full scale, at 56 s more |
 | Bias dead: VBN at 0 V and the IBIAS pin at 2.5 kV in the block bench | IBIAS and VBC were separate ports with nothing between them inside bias | a 0.5 kohm rppd from IBIAS to VBC |
 | VLO rose 150 mV with 64 mV ripple under 0.3 mA of gate charge | the follower ran at low gm/ID and its 51 kohm gate node was pulled up through its own C_GS | follower at gm/ID 16 with 251 uA, 2 pF on its gate, 48 pF on VLO; the rise under load is still 49 to 68 mV (open, below) |
@@ -33,7 +34,6 @@ Each failure met while building tansy-steer, with its cause and the fix that wen
 | symptom | cause | next step |
 |---|---|---|
 | CLK fall to switch crossing 1.33 ns at ss_hot against the plan's 1.2 ns (latch bench) | the clock path alone takes 848 ps there, leaving about 475 ps for four thick-oxide stages on the falling gate at VDDA 3.0 V and 85 C | tried: resized cross-coupled slave (1.34 to 1.36 ns), 6 um clock devices (1.42 to 1.44 ns, heavier clock lines), clocked-inverter slave (broke the master), smaller slave with stronger pre-drivers (1.28 ns, 1.33 ns with the MSB dummy MIM); the rest would have to come from clk_drv |
-| `make latch-timing` stopped at ss_hot once the LSB slave's dummy load grew to ~15 fF: the hold bracket's late end (rising data 1.2 ns after the CLK fall) no longer read an undisturbed output | not found; the bench judges latches 1 and 16 and the LSB timing probes, whose slaves are now slower | widen the hold bracket and look at latch 16's output around 1.2 ns; the record in doc/runs stands from the earlier load |
 | The VLO shift from idle to full activity is 29.9 mV at ss_hot in the block bench, with a stand-in charge only 1.2 times the 26-device latch's 0.50 pC a period | the follower's V_SG still grows with the activity current, and the bias and VLO power is at 1.95 mW of its 2 mW plan | move part of each falling edge's charge from VLO to VSS in the latch, or spend more follower current |
 | VLO takes about 1 us to settle within 30 mV after EN rises and overshoots by up to 144 mV while VBN ramps | the follower's gate charges through 25.5 kohm into 9.6 pF | the held output current is unaffected; switching in the first microsecond sees a low VLO |
 | Bias start-up 420 to 534 ns in the block bench, above the plan's 500 ns at the hot corners (row 1 us) | VBN drives about 42 pF of unit gates | within the row; the whole-DAC startup bench is the figure that counts |

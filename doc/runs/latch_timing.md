@@ -9,7 +9,7 @@ Setup is the latest data arrival before the CLK fall that still gives the right 
 | case | setup (ps before fall) | hold (ps after fall) | setup margin (ps) | hold margin (ps) | TM/TL due (ps before fall) | runs | verdict |
 |---|---|---|---|---|---|---|---|
 | ss_hot (ss_hot) | 460 (falling data; fails at 433) | 936 (rising data; fails at 907) | 740 | 1364 | 760 | 3 | pass |
-| ff_cold (ff_cold) | 87 (falling data; fails at 61) | 379 (rising data; fails at 349) | 1113 | 1921 | 387 | 3 | pass |
+| ff_cold (ff_cold) | 87 (falling data; fails at 61) | 408 (rising data; fails at 379) | 1113 | 1892 | 387 | 3 | pass |
 | r10 (ss_cold, vdda 3.6) | 327 (falling data; fails at 300) | 672 (rising data; fails at 643) | 873 | 1628 | 627 | 3 | pass |
 
 A negative hold means the data may change that long before the CLK fall. Each edge direction separately (pass / fail, ps):
@@ -17,7 +17,7 @@ A negative hold means the data may change that long before the CLK fall. Each ed
 | case | setup, rising data | setup, falling data | hold, falling data | hold, rising data |
 |---|---|---|---|---|
 | ss_hot | 380 / 353 | 460 / 433 | 789 / 760 | 936 / 907 |
-| ff_cold | 61 / 34 | 87 / 61 | 320 / 291 | 379 / 349 |
+| ff_cold | 61 / 34 | 87 / 61 | 320 / 291 | 408 / 379 |
 | r10 | 247 / 220 | 327 / 300 | 585 / 555 | 672 / 643 |
 
 ## Switch path
@@ -26,7 +26,7 @@ From the first run of each case. The delay runs from the CLK fall at the pin to 
 
 | case | CLK fall to crossing (ps) | MSB crossing (% of swing) | LSB crossing (% of swing) | MSB against LSB driver skew (ps) | clock tree skew (ps) |
 |---|---|---|---|---|---|
-| ss_hot | 1325.4 (FAIL) | 95.5 | 87.4 | 9.8 | 0.7 |
-| ff_cold | 584.4 | 93.5 | 86.9 | 14.1 | 11.1 |
-| r10 | 962.2 | 93.7 | 85.5 | 1.1 | 4.2 |
+| ss_hot | 1325.3 (FAIL) | 95.5 | 91.2 | 93.0 (FAIL) | 0.7 |
+| ff_cold | 584.3 | 93.5 | 89.8 | 17.0 | 11.1 |
+| r10 | 962.2 | 93.7 | 89.4 | 51.0 (FAIL) | 4.2 |
 | limit | <= 1200 at ss_hot | >= 80 | >= 80 | <= 25 | <= 15 |
