@@ -14,6 +14,9 @@ CASES = Path(__file__).resolve().parent / "cases"
 SPEC = importlib.util.spec_from_file_location("noise", ROOT / "benches" / "noise.py")
 noise = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(noise)
+RECORDS = importlib.util.spec_from_file_location("noise_records", CASES / "noise_records.py")
+noise_records = importlib.util.module_from_spec(RECORDS)
+RECORDS.loader.exec_module(noise_records)
 
 CODE_128 = {1, 2, 4, 9, 10, 11, 12, 14}
 TOTAL = 2.48e-10
@@ -40,6 +43,7 @@ def run(tmp_path):
     """The noise case with its latches at code 128."""
     folder = tmp_path / "noise"
     shutil.copytree(CASES / "noise_run", folder)
+    noise_records.write(folder)
     (folder / "gates.txt").write_text(gates_text(CODE_128))
     return folder
 
