@@ -66,7 +66,8 @@ leaves reset on the second CLK rise after EN rises, and until then it holds code
 the whole current into OUTN. The bias starts when EN rises. The output is within 0.5 LSB of its
 code (200), and stays there, 411 ns (ff_cold) to 504 ns (ss_hot) after EN rises, against the
 limit of 1000 ns (row enable_start). VBN settles into the 42 pF of unit gates with a time constant
-of about 55 ns, and that sets the start-up.
+of about 55 ns, and that sets the start-up (startup deck at tt with VBN saved, `signoff sim`,
+2026-12-23, transistors with the extracted array).
 
 ### Clock and data timing
 

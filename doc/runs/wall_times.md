@@ -125,6 +125,81 @@ the mirror that every unit hangs on, and was not attempted here. The model's swi
 from 7.5 ns to 29 ns (four group steps at twice the DAC's period, `doc/failures.md`), which
 costs about a minute more in each of its runs.
 
+## Clean-clone run of commit 290fb81
+
+`.ci/run` on a fresh clone of commit 290fb81, with an empty HOME and ../shared beside it, on
+2026-12-23 on this 8-core machine, with no other simulations on it: exit 0 after 2448 s
+(41 minutes). Both configurations ended SIGNOFF PASS. The table is what `.ci/run` printed.
+
+| configuration | bench | run | wall time (min) |
+|---|---|---|---|
+| src_array | faults | drain_on_next_track | 0.0 |
+| src_array | spec/array | tt_sample_1 | 0.0 |
+| src_array | spec/array | tt_sample_2 | 0.0 |
+| src_array | spec/placement | ff_cold | 0.0 |
+| src_array | spec/placement | ss_cold | 0.0 |
+| src_array | spec/placement | ss_hot | 0.0 |
+| src_array | spec/placement | tt | 0.0 |
+| tansy | faults/lsb_slave_load/run/spec/model | ff_cold_sample_1 | 2.5 |
+| tansy | faults/lsb_slave_load/run/spec/model | ff_cold_sample_2 | 2.6 |
+| tansy | faults/lsb_slave_load/run/spec/model | ss_cold_sample_1 | 1.6 |
+| tansy | faults/lsb_slave_load/run/spec/model | ss_cold_sample_2 | 1.6 |
+| tansy | faults/lsb_slave_load/run/spec/model | ss_hot_sample_1 | 1.4 |
+| tansy | faults/lsb_slave_load/run/spec/model | ss_hot_sample_2 | 1.3 |
+| tansy | faults/lsb_slave_load/run/spec/model | tt_sample_1 | 1.6 |
+| tansy | faults/lsb_slave_load/run/spec/model | tt_sample_2 | 1.7 |
+| tansy | faults/q2_map_slip/run/spec/logic | tt | 0.0 |
+| tansy | faults/swapped_msb_outputs/run/spec/convert | tt | 1.7 |
+| tansy | spec/blk_vdda_ramp | ff_cold | 0.2 |
+| tansy | spec/blk_vdda_ramp | ss_cold | 0.2 |
+| tansy | spec/blk_vdda_ramp | ss_hot | 0.2 |
+| tansy | spec/blk_vdda_ramp | tt | 0.2 |
+| tansy | spec/convert | ff_cold | 1.7 |
+| tansy | spec/convert | ss_cold | 1.7 |
+| tansy | spec/convert | ss_hot | 1.5 |
+| tansy | spec/convert | tt | 1.6 |
+| tansy | spec/dnl | ff_cold_sample_1 | 17.2 |
+| tansy | spec/dnl | ff_cold_sample_2 | 17.4 |
+| tansy | spec/dnl | ss_cold_sample_1 | 14.4 |
+| tansy | spec/dnl | ss_cold_sample_2 | 14.8 |
+| tansy | spec/dnl | ss_hot_sample_1 | 12.8 |
+| tansy | spec/dnl | ss_hot_sample_2 | 13.2 |
+| tansy | spec/dnl | tt_sample_1 | 13.4 |
+| tansy | spec/dnl | tt_sample_2 | 13.7 |
+| tansy | spec/flow | tt | 1.8 |
+| tansy | spec/glitch | ff_cold | 4.0 |
+| tansy | spec/glitch | ss_cold | 3.4 |
+| tansy | spec/glitch | ss_hot | 2.8 |
+| tansy | spec/glitch | tt | 3.1 |
+| tansy | spec/logic | tt | 0.0 |
+| tansy | spec/model | ff_cold_sample_1 | 2.5 |
+| tansy | spec/model | ff_cold_sample_2 | 2.5 |
+| tansy | spec/model | ss_cold_sample_1 | 1.6 |
+| tansy | spec/model | ss_cold_sample_2 | 1.6 |
+| tansy | spec/model | ss_hot_sample_1 | 1.2 |
+| tansy | spec/model | ss_hot_sample_2 | 1.2 |
+| tansy | spec/model | tt_sample_1 | 1.5 |
+| tansy | spec/model | tt_sample_2 | 1.5 |
+| tansy | spec/settle | ss_hot | 3.7 |
+| tansy | spec/sfdr | ff_cold | 13.5 |
+| tansy | spec/sfdr | ss_cold | 11.6 |
+| tansy | spec/sfdr | ss_hot | 9.5 |
+| tansy | spec/sfdr | tt | 10.5 |
+| tansy | spec/startup | ff_cold | 13.5 |
+| tansy | spec/startup | ss_cold | 14.4 |
+| tansy | spec/startup | ss_hot | 11.0 |
+| tansy | spec/startup | tt | 13.0 |
+| src_array | drc |  | 0.1 |
+| src_array | lvs |  | 0.0 |
+| src_array | pex |  | 0.0 |
+| all | | 59 runs | 269.7 core-minutes |
+
+The simulations needed 269.7 core-minutes against the plan's 190: the eight dnl runs 117, the four
+startup runs 52 and the four sfdr runs 45. The two earlier runs below (353.2 and 351.2
+core-minutes) shared the machine with other simulations. On a 2-core machine the whole `.ci/run`
+would take about 2.3 hours, beyond CI's 120 minutes, so the budget stays open in `signoff/pending`
+(`ci_time`).
+
 ## Clean-clone run of commit 0be9f74
 
 `.ci/run` on a fresh clone of commit 0be9f74, with an empty HOME and ../shared beside it, on
