@@ -125,6 +125,53 @@ the mirror that every unit hangs on, and was not attempted here. The model's swi
 from 7.5 ns to 29 ns (four group steps at twice the DAC's period, `doc/failures.md`), which
 costs about a minute more in each of its runs.
 
+## Newton iterations and the model's switching deck
+
+A time point of a whole-DAC deck costs about 3.6 Newton iterations of about 9 ms each (1,270 PSP
+devices). A 30 ns slice of dnl at tt (`benches/cost.py` slices with `rusage traniter` added,
+`signoff sim ... --samples 0`, 2026-12-23, 4 to 10 runs sharing the 8 cores) shows that neither
+the tolerances nor the largest step lower the number of iterations a nanosecond:
+
+| dnl slice settings | points | iterations | iterations a point | slice CPU (s) |
+|---|---|---|---|---|
+| trap, 50 ps, `xtrtol` 20 (the deck's) | 754 | 2746 | 3.64 | 24.4 |
+| the same with `abstol` 1e-9 | 754 | 2740 | 3.63 | 23.6 |
+| `abstol` 1e-9, `chgtol` 1e-13 | 715 | 2653 | 3.71 | 24.7 |
+| `abstol` 1e-10 | 754 | 2743 | 3.64 | 24.8 |
+| `reltol` 2e-3 | 716 | 2632 | 3.68 | 27.3 |
+| `vntol` 1e-5 | 754 | 2671 | 3.54 | 21.6 |
+| `reltol` 2e-3, `vntol` 1e-5 | 716 | 2559 | 3.57 | 24.7 |
+| largest step 100 ps | 508 | 2892 | 5.69 | 33.4 |
+| largest step 150 ps | 528 | 4533 | 8.59 | 41.4 |
+| largest step 200 ps | 500 | 4644 | 9.29 | 43.4 |
+| largest step 250 ps | 509 | 4790 | 9.41 | 41.9 |
+
+The 50 ps largest step sets about 80 of the 98 points of each dnl period (the rest gather at the
+two CLK edges), but a longer step only trades points for iterations. The last two rows of each
+group ran at a different load from the first, so only the iteration counts compare closely.
+
+The model's switching deck (29 ns of the whole core, run by every model and sfdr command, 20 runs
+in CI) took 60 to 172 s a run with gear and a 20 ps largest step, at 6.1 iterations a point. Runs of
+the deck alone at tt and ss_hot (the 0be9f74 netlists, 2026-12-23):
+
+| deck | tt: points, iterations, CPU (s) | switching instants against gear |
+|---|---|---|
+| gear, 20 ps (reference) | 1631, 9925, 82.6 | reference |
+| trap, 20 ps | 1542, 5191, 50.0 | within 1.9 ps at tt, 1.0 ps at ss_hot; taken |
+| trap, 50 ps | 1216, 20567, 149.3 | within 2.8 ps, slower |
+| gear, 50 ps | 1437, 23824, 177.2 | within 11.7 ps, slower |
+
+With trap, the model command at the four corners (`signoff sim signoff/tansy.toml model`, both
+samples) reads sfdr_nyq_dbc within 0.05 dB and lsb_skew_ps within 0.4 ps of the clean-clone run of
+0be9f74, and its switching deck takes 48 to 78 s a run (ff_cold 172 s before).
+
+A shorter deck was tried and dropped: a 6 ns period with CLK high for 2 ns as in the DAC (lines
+launched after each CLK rise by the routed clock-to-line arrival, 23 ns in all, a further 1.3
+times) read the LSB currents 28 to 30 ps after the MSB's at ss_hot instead of 14 to 15 ps. The sfdr
+command at the four corners with that deck then put the model's circuit spur 4.1 dB (ss_hot) and
+4.7 dB (ss_cold) above the transistors' (-71.8 against -76.0 dBc, -75.2 against -79.9 dBc), where
+the 8 ns deck agrees within 2.0 dB, so the deck keeps CLK high for 4 ns before each fall.
+
 ## Clean-clone run of commit 290fb81
 
 `.ci/run` on a fresh clone of commit 290fb81, with an empty HOME and ../shared beside it, on
