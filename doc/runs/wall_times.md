@@ -172,6 +172,35 @@ command at the four corners with that deck then put the model's circuit spur 4.1
 4.7 dB (ss_cold) above the transistors' (-71.8 against -76.0 dBc, -75.2 against -79.9 dBc), where
 the 8 ns deck agrees within 2.0 dB, so the deck keeps CLK high for 4 ns before each fall.
 
+## A faster bias for the start-up deck (not taken)
+
+The start-up record runs code 200 for 640 ns after EN because VBN settles with a time constant of
+about 55 ns: the reference is a diode that drives about 42 pF of unit gates. A bias that drives
+VBN from an NMOS source follower, its gate on the reference cascode's drain, so that a loop holds
+the reference current at IBIAS (dominant pole on the VBC decoupling, 61 to 64 degrees of phase
+margin), was designed and run on 2026-12-23 (schematic, block benches of `benches/blocks.toml` at
+the eight corners and crossings, `--samples 0`). It is kept on the git branch `bias-follower`.
+
+| figure | present bias | follower bias |
+|---|---|---|
+| blk_bias_start start_ns, eight corners | 420 to 534 | 74 to 96 |
+| whole-DAC startup start_ns at tt (`signoff sim ... startup --corner tt`) | 459 | 72.6 |
+| blk_vdda_ramp ramp_out_max_ua (row 7.8 uA) | 0.70 to 0.88 | 1.61 to 2.89 |
+| bias and VLO power at tt (mW) | 1.95 | 2.88 |
+
+With it the start-up deck could end about 350 ns earlier, about 25 core-minutes less in CI. It
+was not taken, for three reasons:
+- The architecture's bias is a self-biased cascoded mirror with no feedback amplifier and no loop.
+  A loop is an architectural change that needs its own design review and a stability bench in CI.
+- The whole-DAC operating point failed with KLU at ff_cold, mismatch sample 2 (dnl deck cut to
+  60 ns): Newton, gmin and source stepping stopped on a singular matrix, and the transient op
+  stopped with a too-small time step. SPARSE found the point by gmin stepping.
+- A transient operating point alone with a 100 ns supply ramp (`optran 0 0 0 1n 2u 100n`) ended
+  at VBN 0.94 V and VBC 1.13 V, where the DC point is VBN 1.198 V and VBC 1.940 V (same sample).
+  Whether that is a second stable state of the loop or a point that had not settled was not
+  resolved. With Newton and stepping tried first, the same ramp left an operating point of all
+  zeros and the run stopped.
+
 ## Clean-clone run of commit 290fb81
 
 `.ci/run` on a fresh clone of commit 290fb81, with an empty HOME and ../shared beside it, on
