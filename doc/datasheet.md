@@ -264,8 +264,8 @@ noise (about -50 dBFS over the Nyquist band) the circuit noise is about 29 dB lo
 limit on the converter.
 
 Figures: `make noise` on 2026-12-23, corners tt and ss_hot, transistor schematics with src_array
-extracted (C only). The run predates the larger dummy load on the LSB slaves, which sits on
-latch nodes that are static in `.noise`; it was not run again. The kit's rppd was checked to read 4kT/R in `.noise` (ratio 1.0000 at both
+extracted (C only). A second run on the same day, with the larger dummy load on the LSB slaves,
+gave the same record to every printed digit. The kit's rppd was checked to read 4kT/R in `.noise` (ratio 1.0000 at both
 corners), and no generator of either run read negative or nan noise.
 
 ## Changes from the published design
