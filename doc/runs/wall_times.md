@@ -201,6 +201,82 @@ was not taken, for three reasons:
   resolved. With Newton and stepping tried first, the same ramp left an operating point of all
   zeros and the run stopped.
 
+## Clean-clone run of commit fbc8935
+
+`.ci/run` on a fresh clone of commit fbc8935 (the model's switching deck with trap), with an empty
+HOME and ../shared beside it, on 2026-12-23 on this 8-core machine with no other simulations on
+it: exit 0 after 2603 s (43 minutes). Both configurations ended SIGNOFF PASS, with 20 of 20 spec
+items, both goals and all four planted faults. The table is what `.ci/run` printed.
+
+| configuration | bench | run | wall time (min) |
+|---|---|---|---|
+| src_array | faults | drain_on_next_track | 0.0 |
+| src_array | spec/array | tt_sample_1 | 0.0 |
+| src_array | spec/array | tt_sample_2 | 0.0 |
+| src_array | spec/placement | ff_cold | 0.0 |
+| src_array | spec/placement | ss_cold | 0.0 |
+| src_array | spec/placement | ss_hot | 0.0 |
+| src_array | spec/placement | tt | 0.0 |
+| tansy | faults/lsb_slave_load/run/spec/model | ff_cold_sample_1 | 1.4 |
+| tansy | faults/lsb_slave_load/run/spec/model | ff_cold_sample_2 | 1.5 |
+| tansy | faults/lsb_slave_load/run/spec/model | ss_cold_sample_1 | 1.2 |
+| tansy | faults/lsb_slave_load/run/spec/model | ss_cold_sample_2 | 1.2 |
+| tansy | faults/lsb_slave_load/run/spec/model | ss_hot_sample_1 | 1.2 |
+| tansy | faults/lsb_slave_load/run/spec/model | ss_hot_sample_2 | 1.2 |
+| tansy | faults/lsb_slave_load/run/spec/model | tt_sample_1 | 1.3 |
+| tansy | faults/lsb_slave_load/run/spec/model | tt_sample_2 | 1.3 |
+| tansy | faults/q2_map_slip/run/spec/logic | tt | 0.0 |
+| tansy | faults/swapped_msb_outputs/run/spec/convert | tt | 1.7 |
+| tansy | spec/blk_vdda_ramp | ff_cold | 0.3 |
+| tansy | spec/blk_vdda_ramp | ss_cold | 0.3 |
+| tansy | spec/blk_vdda_ramp | ss_hot | 0.2 |
+| tansy | spec/blk_vdda_ramp | tt | 0.2 |
+| tansy | spec/convert | ff_cold | 1.9 |
+| tansy | spec/convert | ss_cold | 1.8 |
+| tansy | spec/convert | ss_hot | 1.8 |
+| tansy | spec/convert | tt | 1.7 |
+| tansy | spec/dnl | ff_cold_sample_1 | 18.9 |
+| tansy | spec/dnl | ff_cold_sample_2 | 19.0 |
+| tansy | spec/dnl | ss_cold_sample_1 | 17.4 |
+| tansy | spec/dnl | ss_cold_sample_2 | 16.9 |
+| tansy | spec/dnl | ss_hot_sample_1 | 15.8 |
+| tansy | spec/dnl | ss_hot_sample_2 | 16.1 |
+| tansy | spec/dnl | tt_sample_1 | 16.4 |
+| tansy | spec/dnl | tt_sample_2 | 16.9 |
+| tansy | spec/flow | tt | 1.9 |
+| tansy | spec/glitch | ff_cold | 4.0 |
+| tansy | spec/glitch | ss_cold | 3.4 |
+| tansy | spec/glitch | ss_hot | 2.6 |
+| tansy | spec/glitch | tt | 3.0 |
+| tansy | spec/logic | tt | 0.0 |
+| tansy | spec/model | ff_cold_sample_1 | 1.4 |
+| tansy | spec/model | ff_cold_sample_2 | 1.5 |
+| tansy | spec/model | ss_cold_sample_1 | 1.3 |
+| tansy | spec/model | ss_cold_sample_2 | 1.2 |
+| tansy | spec/model | ss_hot_sample_1 | 1.2 |
+| tansy | spec/model | ss_hot_sample_2 | 1.1 |
+| tansy | spec/model | tt_sample_1 | 1.3 |
+| tansy | spec/model | tt_sample_2 | 1.3 |
+| tansy | spec/settle | ss_hot | 3.5 |
+| tansy | spec/sfdr | ff_cold | 12.9 |
+| tansy | spec/sfdr | ss_cold | 12.5 |
+| tansy | spec/sfdr | ss_hot | 10.4 |
+| tansy | spec/sfdr | tt | 11.2 |
+| tansy | spec/startup | ff_cold | 16.5 |
+| tansy | spec/startup | ss_cold | 18.0 |
+| tansy | spec/startup | ss_hot | 13.1 |
+| tansy | spec/startup | tt | 15.8 |
+| src_array | drc |  | 0.1 |
+| src_array | lvs |  | 0.1 |
+| src_array | pex |  | 0.1 |
+| all | | 59 runs | 297.2 core-minutes |
+
+The 16 model runs took 20.6 core-minutes against 28 in the run of 290fb81, as the faster switching
+deck predicts. The same dnl and startup decks took 137.4 and 63.4 core-minutes against 117 and 52
+there, 17 and 22 % more, on the same machine with the same number of runs at once. That is how
+much the wall time of one deck varied between two runs here; the cause was not found. The sum, 297.2 core-minutes, is
+above the 269.7 of the run of 290fb81, which stays the best figure in `signoff/pending`.
+
 ## Clean-clone run of commit 290fb81
 
 `.ci/run` on a fresh clone of commit 290fb81, with an empty HOME and ../shared beside it, on
