@@ -5,20 +5,18 @@
 .subckt clk_drv CLK CK CKB VDD VDDA VSS
 
 * input buffers at VDD
-* gm/ID 1.9 at L 0.13 (tt, V_GS 1.2): 429 uA/um n, 165 uA/um p; p 2.5x n, sized for the 40u shifter gates
-XMI1N CLB CLK VSS VSS sg13_lv_nmos w=5u l=0.13u ng=3
-XMI1P CLB CLK VDD VDD sg13_lv_pmos w=12.5u l=0.13u ng=7
-XMI2N CLT CLB VSS VSS sg13_lv_nmos w=5u l=0.13u ng=3
-XMI2P CLT CLB VDD VDD sg13_lv_pmos w=12.5u l=0.13u ng=7
+* gm/ID 1.9 at L 0.13 (tt, V_GS 1.2): 429 uA/um n, 165 uA/um p; p 2.5x n, sized for the 24u shifter gates
+XMI1N CLB CLK VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
+XMI1P CLB CLK VDD VDD sg13_lv_pmos w=7.5u l=0.13u ng=4
+XMI2N CLT CLB VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
+XMI2P CLT CLB VDD VDD sg13_lv_pmos w=7.5u l=0.13u ng=4
 
 * level shift to VDDA; XB follows CLK
-* pull-downs at V_GS 1.08 (ss_cold, V_DS 2): 25 uA/um x 40u = 1 mA;
+* pull-downs at V_GS 1.08 (ss_cold, V_DS 2): 25 uA/um x 24u = 600 uA;
 * pull-ups at L 0.45 (ss_cold, V_GS 3.3, V_DS 1): 123 uA/um x 1.5u = 185 uA, ~225 uA at VDDA 3.6 V;
-* 4.4x the pull-down over the fully-on pull-up at VDD 1.08 V against VDDA 3.6 V, ss, -40 C
-* XB's fall starts the path of every CLK fall, and these pull-downs set it: at 40u (24u before,
-* input buffers 3u/7.5u) CK falls 730 ps after CLK at ss_hot instead of 848 ps (latch bench).
-XMLN1 X CLT VSS VSS sg13_hv_nmos w=40u l=0.45u ng=20
-XMLN2 XB CLB VSS VSS sg13_hv_nmos w=40u l=0.45u ng=20
+* 2.7x the pull-down over the fully-on pull-up at VDD 1.08 V against VDDA 3.6 V, ss, -40 C
+XMLN1 X CLT VSS VSS sg13_hv_nmos w=24u l=0.45u ng=12
+XMLN2 XB CLB VSS VSS sg13_hv_nmos w=24u l=0.45u ng=12
 XMLP1 X XB VDDA VDDA sg13_hv_pmos w=1.5u l=0.45u ng=1
 XMLP2 XB X VDDA VDDA sg13_hv_pmos w=1.5u l=0.45u ng=1
 

@@ -33,7 +33,7 @@ Each failure met while building tansy-steer, with its cause and the fix that wen
 
 | symptom | cause | next step |
 |---|---|---|
-| CLK fall to switch crossing 1.33 ns at ss_hot against the plan's 1.2 ns (latch bench) | the clock path alone takes 848 ps there, leaving about 475 ps for four thick-oxide stages on the falling gate at VDDA 3.0 V and 85 C | tried: resized cross-coupled slave (1.34 to 1.36 ns), 6 um clock devices (1.42 to 1.44 ns, heavier clock lines), clocked-inverter slave (broke the master), smaller slave with stronger pre-drivers (1.28 ns, 1.33 ns with the MSB dummy MIM). In clk_drv, the level shifter's pull-downs, driven at VDD, set the falling XB edge that starts every CLK fall: at 40 um (24 um before) with 5/12.5 um input buffers, CK falls 730 ps after CLK instead of 848 ps, and the crossing reads 1.246 ns (`make latch-timing`, 2026-12-24); wider CK and CKB pre-drivers alone loaded XB and were 51 ps slower |
+| CLK fall to switch crossing 1.33 ns at ss_hot against the plan's 1.2 ns (latch bench) | the clock path alone takes 848 ps there, leaving about 475 ps for four thick-oxide stages on the falling gate at VDDA 3.0 V and 85 C | tried: resized cross-coupled slave (1.34 to 1.36 ns), 6 um clock devices (1.42 to 1.44 ns, heavier clock lines), clocked-inverter slave (broke the master), smaller slave with stronger pre-drivers (1.28 ns, 1.33 ns with the MSB dummy MIM). In clk_drv, 40 um level-shift pull-downs (24 um) with 5/12.5 um input buffers gave CK 730 ps after CLK at ss_hot (848 ps), a 1.246 ns crossing and 1.925 ns settling, but in the clean-clone run of 4aa28cb (2026-12-24) the circuit's largest spur near fs/10 rose to -72.2 dBc at ss_hot and -73.7 dBc at ff_cold (-76.0 and -77.4 before) while the model's stayed near -77 dBc: the circuit-spur goal failed (5.02 dB), so it was reverted; why the spur rose was not found |
 | The VLO shift from idle to full activity is 29.9 mV at ss_hot in the block bench, with a stand-in charge only 1.2 times the 26-device latch's 0.50 pC a period | the follower's V_SG still grows with the activity current, and the bias and VLO power is at 1.95 mW of its 2 mW plan | move part of each falling edge's charge from VLO to VSS in the latch, or spend more follower current |
 | VLO takes about 1 us to settle within 30 mV after EN rises and overshoots by up to 144 mV while VBN ramps | the follower's gate charges through 25.5 kohm into 9.6 pF | the held output current is unaffected; switching in the first microsecond sees a low VLO |
 | Bias start-up 420 to 534 ns in the block bench, above the plan's 500 ns at the hot corners (row 1 us) | VBN drives about 42 pF of unit gates | within the row; the whole-DAC startup bench is the figure that counts. A source follower inside the reference loop started in 74 to 96 ns but broke the whole-DAC operating point with KLU at ff_cold (mismatch sample 2), and the architecture's bias has no loop, so it was not taken (branch `bias-follower`; Wall times, "A faster bias for the start-up deck") |

@@ -1,6 +1,6 @@
 # Latch timing: setup, hold and switch path of latch_drv behind clk_drv
 
-Run 2026-12-24 with `python3 benches/latch_timing.py --config benches/blocks.toml --cases ss_hot:ss_hot,ff_cold:ff_cold,r10:ss_cold:vdda=3.6 --steps 2 --out doc/runs/latch_timing.md` (bench blk_latch through `signoff sim benches/blocks.toml blk_latch --corner C --samples 0`, the r10 case with `--at vdda=3.6`; schematic; a section search with four setup and four hold probes a run: one run that checks both ends, then 2 runs that each split the bracket into five).
+Run 2026-12-23 with `python3 benches/latch_timing.py --config benches/blocks.toml --cases ss_hot:ss_hot,ff_cold:ff_cold,r10:ss_cold:vdda=3.6 --steps 2 --out doc/runs/latch_timing.md` (bench blk_latch through `signoff sim benches/blocks.toml blk_latch --corner C --samples 0`, the r10 case with `--at vdda=3.6`; schematic; a section search with four setup and four hold probes a run: one run that checks both ends, then 2 runs that each split the bracket into five).
 
 Times are from the CLK fall at the clk_drv pin to the mid-point of the data edge at its source, 50 ohm ahead of the latch_drv D pin. clk_drv drives 30 latches (15 MSB and 15 LSB switch pairs, 5 fF of estimated wire on each gate line) and 120 fF of estimated wire a line. A point passes when the probe latch's GP/GN cross within 50 ps of a reference latch that switches on the same edge and then hold more than half the swing until the next CLK fall. Setup is searched with rising and with falling data, hold with falling and with rising data, and the worse of each pair is the figure.
 
@@ -8,17 +8,17 @@ Setup is the latest data arrival before the CLK fall that still gives the right 
 
 | case | setup (ps before fall) | hold (ps after fall) | setup margin (ps) | hold margin (ps) | TM/TL due (ps before fall) | runs | verdict |
 |---|---|---|---|---|---|---|---|
-| ss_hot (ss_hot) | 513 (falling data; fails at 487) | 878 (rising data; fails at 848) | 687 | 1422 | 813 | 3 | pass |
-| ff_cold (ff_cold) | 114 (falling data; fails at 87) | 379 (rising data; fails at 349) | 1086 | 1921 | 414 | 3 | pass |
-| r10 (ss_cold, vdda 3.6) | 433 (falling data; fails at 406) | 585 (rising data; fails at 555) | 767 | 1715 | 733 | 3 | pass |
+| ss_hot (ss_hot) | 460 (falling data; fails at 433) | 936 (rising data; fails at 907) | 740 | 1364 | 760 | 3 | pass |
+| ff_cold (ff_cold) | 87 (falling data; fails at 61) | 408 (rising data; fails at 379) | 1113 | 1892 | 387 | 3 | pass |
+| r10 (ss_cold, vdda 3.6) | 327 (falling data; fails at 300) | 672 (rising data; fails at 643) | 873 | 1628 | 627 | 3 | pass |
 
 A negative hold means the data may change that long before the CLK fall. Each edge direction separately (pass / fail, ps):
 
 | case | setup, rising data | setup, falling data | hold, falling data | hold, rising data |
 |---|---|---|---|---|
-| ss_hot | 433 / 406 | 513 / 487 | 672 / 643 | 878 / 848 |
-| ff_cold | 61 / 34 | 114 / 87 | 291 / 261 | 379 / 349 |
-| r10 | 327 / 300 | 433 / 406 | 467 / 438 | 585 / 555 |
+| ss_hot | 380 / 353 | 460 / 433 | 789 / 760 | 936 / 907 |
+| ff_cold | 61 / 34 | 87 / 61 | 320 / 291 | 408 / 379 |
+| r10 | 247 / 220 | 327 / 300 | 585 / 555 | 672 / 643 |
 
 ## Switch path
 
@@ -26,7 +26,7 @@ From the first run of each case. The delay runs from the CLK fall at the pin to 
 
 | case | CLK fall to crossing (ps) | MSB crossing (% of swing) | LSB crossing (% of swing) | MSB against LSB driver skew (ps) | clock tree skew (ps) |
 |---|---|---|---|---|---|
-| ss_hot | 1245.7 (FAIL) | 95.5 | 91.3 | 96.2 (FAIL) | 5.1 |
-| ff_cold | 559.8 | 93.8 | 89.9 | 17.3 | 12.0 |
-| r10 | 862.1 | 93.7 | 89.4 | 51.0 (FAIL) | 7.5 |
+| ss_hot | 1325.3 (FAIL) | 95.5 | 91.2 | 93.0 (FAIL) | 0.7 |
+| ff_cold | 584.3 | 93.5 | 89.8 | 17.0 | 11.1 |
+| r10 | 962.2 | 93.7 | 89.4 | 51.0 (FAIL) | 4.2 |
 | limit | <= 1200 at ss_hot | >= 80 | >= 80 | <= 25 | <= 15 |

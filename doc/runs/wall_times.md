@@ -201,6 +201,13 @@ was not taken, for three reasons:
   resolved. With Newton and stepping tried first, the same ramp left an operating point of all
   zeros and the run stopped.
 
+## Clean-clone run of commit 4aa28cb (failed)
+
+`.ci/run` on a fresh clone of commit 4aa28cb (clk_drv with 40 um level-shift pull-downs), empty
+HOME, 2026-12-24: exit 2 after 2604 s. src_array ended SIGNOFF PASS; tansy failed the goal on the
+circuit spur gap (5.02 dB at ss_hot against 3 dB; the circuit's spur -72.2 dBc, the model's
+-77.2 dBc). The change was reverted, so the design is again that of the run of fbc8935 below.
+
 ## Clean-clone run of commit fbc8935
 
 `.ci/run` on a fresh clone of commit fbc8935 (the model's switching deck with trap), with an empty
@@ -274,8 +281,15 @@ items, both goals and all four planted faults. The table is what `.ci/run` print
 The 16 model runs took 20.6 core-minutes against 28 in the run of 290fb81, as the faster switching
 deck predicts. The same dnl and startup decks took 137.4 and 63.4 core-minutes against 117 and 52
 there, 17 and 22 % more, on the same machine with the same number of runs at once. That is how
-much the wall time of one deck varied between two runs here; the cause was not found. The sum, 297.2 core-minutes, is
-above the 269.7 of the run of 290fb81, which stays the best figure in `signoff/pending`.
+much the wall time of one deck varied between two runs here; the cause was not found. The sum,
+297.2 core-minutes, is above the 269.7 of the run of 290fb81, which stays the best figure in
+`signoff/pending`.
+
+The two dnl runs at tt, run one after the other (`signoff sim signoff/tansy.toml dnl --corner tt
+-j 1`, 2026-12-24, the fbc8935 netlists, one to three short block runs beside them), took 29.0
+minutes together, 14.5 minutes each, against 16.4 and 16.9 minutes with 8 runs at once in the run
+above, so a sum taken with 8 simulations at once reads about 1.15 times what the same runs need
+one at a time. Both read the same figures as the clean-clone run (dnl_lsb 0.0323 and 0.0228).
 
 ## Clean-clone run of commit 290fb81
 
