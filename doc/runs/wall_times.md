@@ -207,6 +207,8 @@ was not taken, for three reasons:
 HOME, 2026-12-24: exit 2 after 2604 s. src_array ended SIGNOFF PASS; tansy failed the goal on the
 circuit spur gap (5.02 dB at ss_hot against 3 dB; the circuit's spur -72.2 dBc, the model's
 -77.2 dBc). The change was reverted, so the design is again that of the run of fbc8935 below.
+The 59 runs summed 302.0 core-minutes (dnl 140.1, startup 70.3, sfdr 41.5, glitch 11.6, model 11.2
+and its fault 10.5), as printed by `.ci/run`.
 
 ## Clean-clone run of commit fbc8935
 
