@@ -9,35 +9,13 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "design"))
+sys.path.insert(0, str(ROOT / "layout"))
 import placement  # noqa: E402
+from kit import (ACTIV, CONT, CONT_IN_ACTIV, CONT_IN_POLY, CONT_SIZE, CONT_SPACE, CONT_TO_GATE,  # noqa: E402
+                 GATPOLY, METAL1, METAL2, METAL3, METAL_END_CAP, POLY_END_CAP, PSD, THICK_OXIDE,
+                 THICK_OXIDE_MARGIN, VIA1, VIA2, VIA_SIZE, Drawing, snap)
 
 CELL = "src_array"
-
-# kit layers (GDS layer, datatype)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-PSD = (14, 0)
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-THICK_OXIDE = (44, 0)
-PIN = {METAL2: (10, 2), METAL3: (30, 2)}
-TEXT = {METAL2: (10, 25), METAL3: (30, 25)}
-
-# kit rules used below, in um (SG13G2 layout rules)
-GRID = 0.005
-CONT_SIZE = 0.16          # Cnt.a
-CONT_SPACE = 0.18         # Cnt.b
-CONT_IN_ACTIV = 0.07      # Cnt.c
-CONT_IN_POLY = 0.07       # Cnt.d
-CONT_TO_GATE = 0.11       # Cnt.f
-POLY_END_CAP = 0.18       # Gat.c
-VIA_SIZE = 0.19           # V1.a, Vn.a
-METAL_END_CAP = 0.05      # M1.c1, V1.c1, M2.c1
-THICK_OXIDE_MARGIN = 1.0  # TGO.a 0.27 over Activ, TGO.c 0.34 over the gates
 
 # unit device, sg13_hv_nmos W 5.4 L 8, gate length along x; origin at the Activ's lower left
 UNIT_W = 5.4
@@ -98,10 +76,6 @@ RING_ROWS = range(-1, placement.ROWS + 1)
 RING_COLUMNS = range(-1, placement.COLUMNS + 1)
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
 def unit_origin(row, column):
     """Lower left of the unit's Activ, so that its gate centre sits at placement.centre in pitches."""
     x, y = placement.centre(row, column)
@@ -136,32 +110,6 @@ def track_y(row, track):
     """Lower edge of a row's track (its index in channel_tracks) in the channel above the row."""
     slot = track if row == placement.LSB_ROW else MSB_SLOTS[track]
     return snap(unit_origin(row, 0)[1] + TRACK_FIRST + slot * TRACK_PITCH)
-
-
-class Drawing:
-    def __init__(self, cell):
-        self.cell = cell
-
-    def box(self, layer, x0, y0, x1, y1):
-        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
-                                      layer=layer[0], datatype=layer[1]))
-
-    def vias(self, layer, xs, ys):
-        for x in xs:
-            for y in ys:
-                self.box(layer, x, y, x + VIA_SIZE, y + VIA_SIZE)
-
-    def via_array(self, layer, x0, y0, x1, y1, pitch):
-        """Vias on a pitch, inset by the end cap, inside a box of two metals."""
-        xs = np.arange(x0 + METAL_END_CAP, x1 - METAL_END_CAP - VIA_SIZE + 1e-9, pitch)
-        ys = np.arange(y0 + METAL_END_CAP, y1 - METAL_END_CAP - VIA_SIZE + 1e-9, pitch)
-        self.vias(layer, xs, ys)
-
-    def pin(self, layer, name, x0, y0, x1, y1):
-        pin_layer, text_layer = PIN[layer], TEXT[layer]
-        self.box(pin_layer, x0, y0, x1, y1)
-        self.cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
-                                  layer=text_layer[0], texttype=text_layer[1]))
 
 
 def draw_device(cell):
