@@ -19,35 +19,35 @@ XA d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 vbn 0 src_array
 
 * MSB cascodes as in steer_msb, drains to VDDA through the current probes
-XMC0 cd0 vbc d0 0 sg13_hv_nmos w=80u l=0.45u ng=16
+XMC0 cd0 vbc d0 0 sg13_hv_nmos w=80u l=0.45u ng=4
 VMD0 vdda cd0 0
-XMC1 cd1 vbc d1 0 sg13_hv_nmos w=80u l=0.45u ng=16
+XMC1 cd1 vbc d1 0 sg13_hv_nmos w=80u l=0.45u ng=4
 VMD1 vdda cd1 0
-XMC2 cd2 vbc d2 0 sg13_hv_nmos w=80u l=0.45u ng=16
+XMC2 cd2 vbc d2 0 sg13_hv_nmos w=80u l=0.45u ng=4
 VMD2 vdda cd2 0
-XMC3 cd3 vbc d3 0 sg13_hv_nmos w=80u l=0.45u ng=16
+XMC3 cd3 vbc d3 0 sg13_hv_nmos w=80u l=0.45u ng=4
 VMD3 vdda cd3 0
-XMC4 cd4 vbc d4 0 sg13_hv_nmos w=80u l=0.45u ng=16
+XMC4 cd4 vbc d4 0 sg13_hv_nmos w=80u l=0.45u ng=4
 VMD4 vdda cd4 0
-XMC5 cd5 vbc d5 0 sg13_hv_nmos w=80u l=0.45u ng=16
+XMC5 cd5 vbc d5 0 sg13_hv_nmos w=80u l=0.45u ng=4
 VMD5 vdda cd5 0
-XMC6 cd6 vbc d6 0 sg13_hv_nmos w=80u l=0.45u ng=16
+XMC6 cd6 vbc d6 0 sg13_hv_nmos w=80u l=0.45u ng=4
 VMD6 vdda cd6 0
-XMC7 cd7 vbc d7 0 sg13_hv_nmos w=80u l=0.45u ng=16
+XMC7 cd7 vbc d7 0 sg13_hv_nmos w=80u l=0.45u ng=4
 VMD7 vdda cd7 0
-XMC8 cd8 vbc d8 0 sg13_hv_nmos w=80u l=0.45u ng=16
+XMC8 cd8 vbc d8 0 sg13_hv_nmos w=80u l=0.45u ng=4
 VMD8 vdda cd8 0
-XMC9 cd9 vbc d9 0 sg13_hv_nmos w=80u l=0.45u ng=16
+XMC9 cd9 vbc d9 0 sg13_hv_nmos w=80u l=0.45u ng=4
 VMD9 vdda cd9 0
-XMC10 cd10 vbc d10 0 sg13_hv_nmos w=80u l=0.45u ng=16
+XMC10 cd10 vbc d10 0 sg13_hv_nmos w=80u l=0.45u ng=4
 VMD10 vdda cd10 0
-XMC11 cd11 vbc d11 0 sg13_hv_nmos w=80u l=0.45u ng=16
+XMC11 cd11 vbc d11 0 sg13_hv_nmos w=80u l=0.45u ng=4
 VMD11 vdda cd11 0
-XMC12 cd12 vbc d12 0 sg13_hv_nmos w=80u l=0.45u ng=16
+XMC12 cd12 vbc d12 0 sg13_hv_nmos w=80u l=0.45u ng=4
 VMD12 vdda cd12 0
-XMC13 cd13 vbc d13 0 sg13_hv_nmos w=80u l=0.45u ng=16
+XMC13 cd13 vbc d13 0 sg13_hv_nmos w=80u l=0.45u ng=4
 VMD13 vdda cd13 0
-XMC14 cd14 vbc d14 0 sg13_hv_nmos w=80u l=0.45u ng=16
+XMC14 cd14 vbc d14 0 sg13_hv_nmos w=80u l=0.45u ng=4
 VMD14 vdda cd14 0
 
 * LSB cascodes as in steer_lsb

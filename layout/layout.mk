@@ -4,7 +4,11 @@ PYTHON ?= python3
 
 .PHONY: gds layout-plot array-corners
 
-gds: build/gds/src_array.gds
+# every drawn block's GDS; each block's own make file adds its files to GDS
+GDS := build/gds/src_array.gds
+include $(wildcard layout/steer.mk layout/latch_drv.mk)
+
+gds: $(GDS)
 
 # the script also prints the VSS drop and fails above its limit
 build/gds/src_array.gds: layout/src_array.py design/placement.py
