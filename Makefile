@@ -9,6 +9,22 @@ BENCHES_TT := dnl sfdr startup convert glitch settle blk_vdda_ramp
 
 all: build table
 
+# Python packages in build/venv, first on PATH for every recipe and for the commands signoff runs
+VENV := build/venv
+VENV_PACKAGES := numpy pytest matplotlib gdstk
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+# Include the stamp so that make builds the venv once, before any goal. A goal of clean alone
+# skips it.
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+include $(VENV)/installed.mk
+endif
+
+$(VENV)/installed.mk:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check $(VENV_PACKAGES)
+	echo "# $(VENV_PACKAGES) installed" > $@
+
 # build from source
 build: tables logic stimuli gds
 
@@ -49,8 +65,9 @@ blocks: build
 	signoff sim benches/blocks.toml blk_bias_start --corner tt,ss_hot,ss_cold,ff_cold --samples 0
 	signoff sim benches/blocks.toml blk_vdda_ramp --corner tt,ss_hot,ss_cold,ff_cold --samples 0
 
+# the venv stays, so that make clean build does not install the packages again
 clean:
-	rm -rf build
+	rm -rf $(filter-out $(VENV),$(wildcard build/*))
 
 LATCH_CONFIG := benches/blocks.toml
 

@@ -41,12 +41,21 @@ SOURCES = {
     "array_dnl": "extracted array",
     "placement_gradient": "array geometry",
     "placement_bowl": "array geometry",
+    "zout_msb": "extracted steer_msb",
+    "zout_lsb": "extracted steer_lsb",
+    "crossing": "extracted latch_drv",
     "total_power_mw": "transistors and routed layout",
 }
 
+# The whole-DAC rows are labelled by the cells that the tansy configuration takes from their
+# layouts. The switching core's blocks are drawn as these cells.
+TRANSISTORS = "transistors, extracted array"
+SWITCHING_CORE = {"steer_msb": ("steer_msb",), "steer_lsb": ("steer_lsb",),
+                  "latch_drv": ("latch_drv_msb", "latch_drv_lsb")}
+PARASITICS = {"c": "C only", "rc": "R and C"}
+
+# the whole-DAC rows' own meaning comes from transistor_source
 LEGEND = {
-    "transistors, extracted array": "transistor schematics of every block with the drawn src_array "
-                                    "extracted (C only)",
     "model": "the real-number model, its parameters from transistor simulations of the blocks at "
              "the corner",
     "model vs transistors": "the model against the transistors, both at the corner",
@@ -54,6 +63,9 @@ LEGEND = {
     "routed layout": "the logic routed by the stock OpenROAD flow, with its extracted parasitics",
     "extracted array": "the drawn src_array alone, extracted (C only)",
     "array geometry": "unit centres read from the drawn src_array GDS",
+    "extracted steer_msb": "the drawn steer_msb alone, extracted",
+    "extracted steer_lsb": "the drawn steer_lsb alone, extracted",
+    "extracted latch_drv": "the drawn latch_drv alone, extracted, in its MSB and LSB variants",
     "transistors and routed layout": "the power row and the routed logic's estimate added",
 }
 
@@ -72,14 +84,16 @@ class ResultsError(RuntimeError):
 
 
 def read_config(root, name):
-    """Corners, rows and goals of signoff/NAME.toml with the files it includes, included first."""
+    """Corners, rows, goals, cells and library of signoff/NAME.toml with the files it includes,
+    included first."""
     path = root / "signoff" / f"{name}.toml"
     try:
         config = tomllib.loads(path.read_text())
     except (OSError, ValueError) as error:
         raise ResultsError(f"{path}: {error}") from None
     included = config.get("include", [])
-    whole = {"corner": [], "spec": [], "goal": []}
+    whole = {"corner": [], "spec": [], "goal": [], "cell": []}
+    library = {}
     for other in [included] if isinstance(included, str) else included:
         try:
             part = tomllib.loads((root / other).read_text())
@@ -87,11 +101,70 @@ def read_config(root, name):
             raise ResultsError(f"{root / other}: {error}") from None
         for key in whole:
             whole[key] += part.get(key, [])
+        library.update(part.get("library", {}))
     for key in whole:
         whole[key] += config.get(key, [])
+    library.update(config.get("library", {}))
+    whole["library"] = library
     if not whole["corner"] or not whole["spec"]:
         raise ResultsError(f"{path}: no [[corner]] or no [[spec]] row")
     return whole
+
+
+def configurations(root):
+    """Names of the configurations in signoff/, as the Makefile runs them."""
+    return sorted(path.stem for path in (root / "signoff").glob("*.toml")
+                  if not path.name.endswith(".limits.toml"))
+
+
+def drawn_cells(config):
+    """{cell: parasitics} of every cell the configuration takes from its layout."""
+    library = config["library"]
+    cells = {name: {} for name in library.get("cells", [])}
+    for entry in config["cell"]:
+        if "name" not in entry:
+            raise ResultsError(f"a [[cell]] without a name: {entry!r}")
+        cells.setdefault(entry["name"], {}).update(entry)
+    drawn = {}
+    for name, entry in cells.items():
+        if entry.get("layout", library.get("layout", "")):
+            kind = entry.get("parasitics", library.get("parasitics", "c"))
+            if kind not in PARASITICS:
+                raise ResultsError(f"cell {name}: unknown parasitics {kind!r}")
+            drawn[name] = kind
+    return drawn
+
+
+def transistor_source(config):
+    """The whole-DAC rows' source label and its legend line, from the drawn cells."""
+    drawn = drawn_cells(config)
+    core = []
+    for block, cells in SWITCHING_CORE.items():
+        core += [block] if block in drawn else [cell for cell in cells if cell in drawn]
+    complete = all(block in drawn or all(cell in drawn for cell in cells)
+                   for block, cells in SWITCHING_CORE.items())
+    if complete:
+        label = f"{TRANSISTORS} and switching core"
+    elif core:
+        label = f"{TRANSISTORS}, {in_prose(core)}"
+    else:
+        label = TRANSISTORS
+
+    # the legend names every drawn cell and how it was extracted
+    names = ["src_array"] + core
+    kinds = {drawn.get(name, "c") for name in names}
+    if len(kinds) == 1:
+        extracted = f"{in_prose(names)} extracted ({PARASITICS[kinds.pop()]})"
+    else:
+        extracted = in_prose([f"{name} ({PARASITICS[drawn.get(name, 'c')]})" for name in names])
+        extracted = f"{extracted} extracted"
+    return label, f"transistor schematics of every block with the drawn {extracted}"
+
+
+def in_prose(names):
+    """A list in prose: a, b and c."""
+    names = list(names)
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
 
 
 def corners_of(config, row):
@@ -335,6 +408,7 @@ def table(reports, root, run):
     rows = []
     goals = []
     loaded = []
+    legend = dict(LEGEND)
 
     # read each run with its configuration
     for path in reports:
@@ -355,34 +429,45 @@ def table(reports, root, run):
         for row in config["spec"]:
             if row["name"] not in SOURCES:
                 raise ResultsError(f"row {row['name']} has no source in doc/results.py")
-            words, pending, said = row_status(report, row)
+            source = SOURCES[row["name"]]
+            if source == TRANSISTORS:
+                source, line = transistor_source(config)
+                if legend.setdefault(source, line) != line:
+                    raise ResultsError(f"{path}: the source '{source}' means two things")
+            status, pending, said = row_status(report, row)
             per_corner, schematic = figures_of(report, values, netlists, config, row, said)
-            rows.append((report, config, row, words, pending, per_corner, schematic))
+            rows.append((report, config, row, source, status, pending, per_corner, schematic))
         for goal in config["goal"]:
             if goal.get("min") is None and goal.get("max") is None:
                 continue
             value, met = goal_value(report, goal)
             goals.append((report, config, goal, value, met))
 
+    # every configuration the Makefile signs off
+    missing = [name for name in configurations(root)
+               if name not in [report["name"] for report in loaded]]
+    if missing:
+        raise ResultsError(f"no report of {in_prose(missing)}: the table needs the report.json of a "
+                           f"whole signoff run of every configuration in {root / 'signoff'}")
+
     # rows by corner
-    names = " and ".join(report["name"] for report in loaded)
+    names = in_prose(report["name"] for report in loaded)
     lines = [wrap(f"Generated by doc/results.py from the signoff reports of {names}. Run: {run}. "
                   f"Do not edit it by hand."), ""]
     lines += ["| row | limit | source | " + " | ".join(corners) + " | status |",
               "|---" * (len(corners) + 4) + "|"]
-    for report, config, row, words, pending, per_corner, schematic in rows:
+    for report, config, row, source, words, pending, per_corner, schematic in rows:
         judged = corners_of(config, row)
         status = [words + ", open" * pending]
         if row.get("stretch"):
             held = f"spec.{row['name']}" in [goal["figure"] for goal in config["goal"]]
             status.insert(0, "stretch" + " held by a goal" * held)
-        if SOURCES[row["name"]] in UNCORNERED:
-            status.insert(0, UNCORNERED[SOURCES[row["name"]]])
+        if source in UNCORNERED:
+            status.insert(0, UNCORNERED[source])
         elif len(judged) == 1 and len(config["corner"]) > 1:
             status.insert(0, f"{judged[0]} only")
         if row.get("samples"):
             status.insert(0, f"{row['samples']} samples")
-        source = SOURCES[row["name"]]
         cells = [cell(row, per_corner[corner]) if corner in per_corner else "not run"
                  for corner in corners]
         lines.append(f"| {row['name']} | {limit_text(row)} | {source} | " + " | ".join(cells)
@@ -392,9 +477,9 @@ def table(reports, root, run):
                        "samples gives sample 1 / sample 2 and the margin of the worse. The sources "
                        "are:"), ""]
     # sources, goals and verdicts
-    used = dict.fromkeys(SOURCES[one[2]["name"]] for one in rows)
+    used = dict.fromkeys(one[3] for one in rows)
     used.update(dict.fromkeys(goal_source(goal) for _, _, goal, _, _ in goals))
-    lines += [wrap(f"- {name}: {LEGEND[name]}", indent="  ") for name in used]
+    lines += [wrap(f"- {name}: {legend[name]}", indent="  ") for name in used]
     if goals:
         lines += ["", "| goal | limit | source | value | margin | status |",
                   "|---|---|---|---|---|---|"]

@@ -153,8 +153,9 @@ def glitch_figures(run, com=None, cascode_source=None):
     if com:
         start = run.switch_time(holds[1][1]) - run.period / 2
         settled = run.hold_level(holds[0][1], holds[0][2], com)
-        dip = settled - np.min(run.wave[com][run.time >= start])
+        dip, rise = dynamic.excursions(run.time, run.wave[com], start, settled)
         figures["src_dip_mv"] = dip * 1e3
+        figures["com_rise_mv"] = rise * 1e3
         if cascode_source:
             vds = run.wave[com] - run.wave[cascode_source]
             figures["cascode_vds_min_v"] = float(np.min(vds[run.time >= start]))

@@ -44,6 +44,15 @@ def tail_time_constant(time, value, t_clock, period, after, lsb, high=0.2, low=0
     return (t_low - t_high) / np.log(high / low)
 
 
+def excursions(time, value, start, settled):
+    """Largest fall below and largest rise above a settled level, from start to the end of
+    the record."""
+    after = value[time >= start]
+    if len(after) == 0:
+        raise RecordError(f"the record ends before {start:.4g} s")
+    return float(settled - np.min(after)), float(np.max(after) - settled)
+
+
 def settling_time(time, value, t_clock, hold, lsb, band_lsb=0.5):
     """Time from t_clock until the output stays within band_lsb of the level it settles
     to at the end of the hold."""

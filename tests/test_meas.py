@@ -317,3 +317,110 @@ def test_work_folder_is_the_given_one_else_signoffs(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR")
     with pytest.raises(SystemExit):
         work_folder(parser, None)
+
+
+# switch common node of the glitch bench
+
+COM = "v(xdut.xcore.xsm1.com)"
+CASCODE_SOURCE = "v(xdut.xcore.d1)"
+GLITCH_CODES = [127] * 10 + [128] * 6 + [127] * 6 + [128] * 6
+COM_LEVEL = 0.9
+T0 = 20e-9
+
+
+def write_glitch_run(root, bumps, columns=None, garble=False):
+    """A glitch run under root/build/stimuli and root/run: the output steps 200 ps after each
+    switching CLK fall, and the common node carries a triangle 200 ps wide of the given height
+    (V, negative for a dip) 100 ps after the fall at each code index in bumps."""
+    stimuli = root / "build" / "stimuli"
+    stimuli.mkdir(parents=True, exist_ok=True)
+    t_stop = T0 + (len(GLITCH_CODES) + 1.5) * PERIOD
+    header = f"# record=glitch period={PERIOD} t0={T0} first=4 t_stop={t_stop}"
+    (stimuli / "glitch.codes").write_text(header + "\n" + "\n".join(map(str, GLITCH_CODES)) + "\n")
+
+    # output steps with a 50 ps tail
+    time = np.linspace(0, t_stop, int(round(t_stop / 5e-12)) + 1)
+    level = np.full_like(time, GLITCH_CODES[0] * LSB)
+    for index in range(1, len(GLITCH_CODES)):
+        start = T0 + (index + 1.5) * PERIOD + 200e-12
+        step = (GLITCH_CODES[index] - GLITCH_CODES[index - 1]) * LSB
+        level += step * (1 - np.exp(-np.clip(time - start, 0, None) / 50e-12))
+
+    # common node and cascode source
+    com = np.full_like(time, COM_LEVEL)
+    for index, height in bumps.items():
+        start = T0 + (index + 1.5) * PERIOD + 100e-12
+        com += height * np.clip(1 - np.abs(time - start - 100e-12) / 100e-12, 0, None)
+    phase = ((time - T0) % PERIOD) / PERIOD
+    clock = np.where((time >= T0 - 50e-12) & (phase < 0.5), 1.2, 0.0)
+    signals = {"v(outp)": 3.3 - level / 2, "v(outn)": 3.3 + level / 2 - 255 * LSB / 2,
+               "v(clk)": clock, COM: com, CASCODE_SOURCE: np.full_like(time, 0.5)}
+    names = columns or list(signals)
+    folder = root / "run"
+    folder.mkdir(exist_ok=True)
+    (folder / "run.log").write_text("")
+    np.savetxt(folder / "out.txt", np.column_stack([time] + [signals[name] for name in names]),
+               header=" ".join(["time"] + names), comments="")
+    if garble:
+        lines = (folder / "out.txt").read_text().splitlines()
+        fields = lines[1000].split()
+        fields[names.index(COM) + 1] = "0.9.1"
+        lines[1000] = " ".join(fields)
+        (folder / "out.txt").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def glitch_post(root, monkeypatch, capsys):
+    """Figures printed by the glitch bench's post command, by name."""
+    from meas import benches
+    monkeypatch.setattr(benches, "ROOT", root)
+    assert benches.main(["glitch", str(root / "run"), f"com:{COM}",
+                         f"cascode_source:{CASCODE_SOURCE}"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    names = [line.split(" = ")[0] for line in lines]
+    assert names.index("com_rise_mv") == names.index("src_dip_mv") + 1
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+
+
+def test_common_node_bump_reads_its_height(tmp_path, monkeypatch, capsys):
+    write_glitch_run(tmp_path, {10: 0.12})
+    figures = glitch_post(tmp_path, monkeypatch, capsys)
+    assert figures["com_rise_mv"] == pytest.approx(120, abs=0.1)
+    assert figures["src_dip_mv"] == pytest.approx(0, abs=1e-6)
+    assert figures["cascode_vds_min_v"] == pytest.approx(COM_LEVEL - 0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("height, dip, rise", [(-0.08, 80, 0), (0.08, 0, 80)])
+def test_dip_and_rise_read_apart(tmp_path, monkeypatch, capsys, height, dip, rise):
+    write_glitch_run(tmp_path, {16: height})
+    figures = glitch_post(tmp_path, monkeypatch, capsys)
+    assert figures["src_dip_mv"] == pytest.approx(dip, abs=0.1)
+    assert figures["com_rise_mv"] == pytest.approx(rise, abs=0.1)
+
+
+@pytest.mark.parametrize("bumps", [{10: 0.12, 16: 0.05}, {10: 0.05, 16: 0.12},
+                                   {16: 0.05, 22: 0.12}, {16: 0.12, 22: 0.05}])
+def test_worst_rise_over_both_directions_in_both_orders(tmp_path, monkeypatch, capsys, bumps):
+    write_glitch_run(tmp_path, bumps)
+    assert glitch_post(tmp_path, monkeypatch, capsys)["com_rise_mv"] == pytest.approx(120, abs=0.1)
+
+
+@pytest.mark.parametrize("bumps, dip, rise", [({10: 0.12, 16: -0.05}, 50, 120),
+                                              ({10: -0.12, 16: 0.05}, 120, 50)])
+def test_dip_and_rise_in_one_record(tmp_path, monkeypatch, capsys, bumps, dip, rise):
+    write_glitch_run(tmp_path, bumps)
+    figures = glitch_post(tmp_path, monkeypatch, capsys)
+    assert figures["src_dip_mv"] == pytest.approx(dip, abs=0.1)
+    assert figures["com_rise_mv"] == pytest.approx(rise, abs=0.1)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_missing_or_garbled_common_node_fails(tmp_path, monkeypatch, damage):
+    from meas import benches
+    if damage == "missing":
+        write_glitch_run(tmp_path, {10: 0.12}, columns=["v(outp)", "v(outn)", "v(clk)", CASCODE_SOURCE])
+    else:
+        write_glitch_run(tmp_path, {10: 0.12}, garble=True)
+    monkeypatch.setattr(benches, "ROOT", tmp_path)
+    with pytest.raises(RecordError):
+        benches.main(["glitch", str(tmp_path / "run"), f"com:{COM}", f"cascode_source:{CASCODE_SOURCE}"])

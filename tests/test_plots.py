@@ -91,6 +91,65 @@ def test_titles_say_extracted_or_schematic(run):
     assert "schematic" in plots.Source(root, "glitch", "tt").label("x")
 
 
+# titles inside the figure, with the run name of a clean-clone run
+
+LONG_RUN = ("clean-clone .ci/run of commit fbc8935 on 2026-12-23, exit 0, signoff run whole on both "
+            "configurations")
+
+
+def drawn_figure(monkeypatch, draw):
+    """The figure a plot draws, kept open for its text extents."""
+    kept = []
+    monkeypatch.setattr(plots.plt, "close", kept.append)
+    draw()
+    assert len(kept) == 1
+    assert kept[0].dpi == plots.DPI
+    return kept[0]
+
+
+def outside(figure):
+    """Every title whose rendered box leaves the figure."""
+    renderer = figure.canvas.get_renderer()
+    texts = list(figure.texts) + [axes.title for axes in figure.axes]
+    found = []
+    for text in texts:
+        if not text.get_text():
+            continue
+        box = text.get_window_extent(renderer)
+        if box.x0 < 0 or box.x1 > figure.bbox.width or box.y0 < 0 or box.y1 > figure.bbox.height:
+            found.append((text.get_text(), box.x0, box.x1))
+    return found
+
+
+@pytest.mark.parametrize("plot", ["dnl", "glitch", "settle", "startup", "sfdr"])
+def test_long_titles_stay_inside_the_figure(synthetic, tmp_path, monkeypatch, plot):
+    root, stimuli = synthetic
+    corner = "ss_hot" if plot == "settle" else "tt"
+    source = plots.Source(root, plot, corner, sample=1 if plot == "dnl" else None)
+    draw = {"dnl": plots.transfer, "glitch": plots.glitch, "settle": plots.settle,
+            "startup": plots.startup, "sfdr": plots.spectrum}[plot]
+    figure = drawn_figure(monkeypatch, lambda: draw(source, stimuli, tmp_path / "p.png", LONG_RUN))
+    assert outside(figure) == []
+    image = plots.plt.imread(tmp_path / "p.png")
+    assert np.all(image[:, :2, :3] == 1) and np.all(image[:, -2:, :3] == 1)
+    assert "fbc8935" in " ".join(text.get_text() for text in figure.texts + [figure.axes[0].title])
+    monkeypatch.undo()
+    plots.plt.close(figure)
+
+
+def test_fit_breaks_only_what_is_too_wide():
+    figure, axes = plots.plt.subplots(figsize=plots.SIZE)
+    short = axes.set_title("DNL 0.032 LSB")
+    long = figure.suptitle(" ".join(["word"] * 80))
+    assert outside(figure) != []
+    plots.arrange(figure)
+    assert short.get_text() == "DNL 0.032 LSB"
+    assert long.get_text().count("\n") >= 2
+    assert long.get_text().replace("\n", " ") == " ".join(["word"] * 80)
+    assert outside(figure) == []
+    plots.plt.close(figure)
+
+
 # the whole script
 
 def test_main_draws_small_pngs_and_skips_the_missing_model(synthetic, tmp_path, capsys):

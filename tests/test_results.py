@@ -224,3 +224,141 @@ def test_same_report_twice_fails(capsys):
     code = results.main([tansy, tansy, "--root", str(CASE), "--run", RUN])
     assert code == 1
     assert "a second report of tansy" in capsys.readouterr().err
+
+
+# the switching core and its own configurations
+
+BLOCKS = ROOT / "tests" / "cases" / "results_blocks"
+ALL = ("tansy", "src_array", "steer_msb", "steer_lsb", "latch_drv")
+CORE_LABEL = "transistors, extracted array and switching core"
+
+
+@pytest.fixture
+def drawn(tmp_path):
+    """The case with the switching core drawn and its three configurations run."""
+    copy = tmp_path / "drawn"
+    shutil.copytree(CASE, copy)
+    shutil.copytree(BLOCKS, copy, dirs_exist_ok=True)
+    return copy
+
+
+def generate_all(root, capsys, names=ALL):
+    code = results.main([str(root / "runs" / name / "report.json") for name in names]
+                        + ["--root", str(root), "--run", RUN])
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def legend_of(text):
+    """{label: meaning} of the list under the table."""
+    joined = text.replace("\n  ", " ")
+    return dict(line[2:].split(": ", 1) for line in joined.splitlines() if line.startswith("- "))
+
+
+def test_schematic_core_keeps_the_array_label(capsys):
+    _, out, _ = generate(CASE, capsys)
+    table = rows_of(out)
+    for name in ("function_tt", "full_scale", "dnl", "glitch", "power", "settling"):
+        assert table[name][2] == "transistors, extracted array", name
+    assert legend_of(out)["transistors, extracted array"] == (
+        "transistor schematics of every block with the drawn src_array extracted (C only)")
+    assert CORE_LABEL not in out
+
+
+def test_drawn_core_names_it_and_lists_every_configuration(drawn, capsys):
+    code, out, err = generate_all(drawn, capsys)
+    assert code == 0, err
+    table = rows_of(out)
+    for name in ("function_tt", "full_scale", "dnl", "glitch", "power", "settling"):
+        assert table[name][2] == CORE_LABEL, name
+    assert table["sfdr_nyquist"][2] == "model"
+    assert table["array_dnl"][2] == "extracted array"
+    assert "transistors, extracted array |" not in out
+    assert legend_of(out)[CORE_LABEL] == (
+        "transistor schematics of every block with the drawn src_array, steer_msb, steer_lsb, "
+        "latch_drv_msb and latch_drv_lsb extracted (C only)")
+
+    # corners in the order met: tt, ss_hot, ff_cold from tansy, then ss_cold
+    assert table["zout_msb"] == ["zout_msb", "at least 200 kohm", "extracted steer_msb",
+                                 "412.5 (+212)", "288.1 (+88.1)", "236.4 (+36.4)", "351 (+151)", "met"]
+    assert table["zout_lsb"][5:] == ["3050 (-150)", "5230 (+2.03e+03)", "missed, open"]
+    assert table["crossing"][2:] == ["extracted latch_drv", "86.2 (+6.2)", "83.9 (+3.9)",
+                                     "88.4 (+8.4)", "81.7 (+1.7)", "met"]
+    assert "reports of tansy, src_array, steer_msb, steer_lsb and latch_drv." in out.replace("\n", " ")
+    for name in ALL[2:]:
+        assert f"SIGNOFF {'OPEN' if name == 'steer_lsb' else 'PASS'} {name}" in out
+
+
+def without_cells(root, names):
+    """The tansy configuration with the [[cell]] entries of names taken out."""
+    path = root / "signoff" / "tansy.toml"
+    text = path.read_text()
+    for name in names:
+        entry = f'[[cell]]\nname = "{name}"\nlayout = "build/gds/{name}.gds"\n\n'
+        assert entry in text
+        text = text.replace(entry, "")
+    path.write_text(text)
+
+
+@pytest.mark.parametrize("left_out, label", [
+    (["latch_drv_msb", "latch_drv_lsb"], "transistors, extracted array, steer_msb and steer_lsb"),
+    (["latch_drv_lsb"], "transistors, extracted array, steer_msb, steer_lsb and latch_drv_msb"),
+    (["steer_msb", "steer_lsb", "latch_drv_msb", "latch_drv_lsb"], "transistors, extracted array"),
+])
+def test_label_follows_the_drawn_cells(drawn, capsys, left_out, label):
+    without_cells(drawn, left_out)
+    code, out, err = generate_all(drawn, capsys)
+    assert code == 0, err
+    assert rows_of(out)["glitch"][2] == label
+    assert CORE_LABEL not in out
+
+
+def test_a_layout_taken_away_is_not_drawn(drawn, capsys):
+    path = drawn / "signoff" / "tansy.toml"
+    path.write_text(path.read_text().replace('layout = "build/gds/steer_lsb.gds"', 'layout = ""'))
+    _, out, _ = generate_all(drawn, capsys)
+    assert rows_of(out)["glitch"][2] == (
+        "transistors, extracted array, steer_msb, latch_drv_msb and latch_drv_lsb")
+
+
+def test_resistance_extraction_is_named(drawn, capsys):
+    path = drawn / "signoff" / "tansy.toml"
+    path.write_text(path.read_text().replace('layout = "build/gds/steer_msb.gds"',
+                                             'layout = "build/gds/steer_msb.gds"\nparasitics = "rc"'))
+    _, out, _ = generate_all(drawn, capsys)
+    assert legend_of(out)[CORE_LABEL] == (
+        "transistor schematics of every block with the drawn src_array (C only), steer_msb (R and "
+        "C), steer_lsb (C only), latch_drv_msb (C only) and latch_drv_lsb (C only) extracted")
+
+
+@pytest.mark.parametrize("missing", ["steer_msb", "latch_drv", "src_array"])
+def test_missing_configuration_report_fails(drawn, capsys, missing):
+    code, out, err = generate_all(drawn, capsys, [name for name in ALL if name != missing])
+    assert code == 1
+    assert out == ""
+    assert f"no report of {missing}:" in err
+
+
+def test_configuration_added_without_its_report_fails(case, capsys):
+    shutil.copy(BLOCKS / "signoff" / "steer_msb.toml", case / "signoff")
+    shutil.copy(BLOCKS / "signoff" / "steer_msb.limits.toml", case / "signoff")
+    fails(case, capsys, "no report of steer_msb:")
+
+
+def test_block_report_unlike_its_value_table_fails(drawn, capsys):
+    path = drawn / "runs" / "latch_drv" / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("crossing,ss_cold,81.7,", "crossing,ss_cold,79.7,"))
+    code, out, err = generate_all(drawn, capsys)
+    assert code == 1
+    assert "row crossing: the report's figure 81.7" in err
+
+
+def test_array_alone_with_resistance_keeps_its_label(case, capsys):
+    with open(case / "signoff/tansy.toml", "a") as config:
+        config.write('\n[[cell]]\nname = "src_array"\nlayout = "build/gds/src_array.gds"\n'
+                     'parasitics = "rc"\n')
+    code, out, err = generate(case, capsys)
+    assert code == 0, err
+    assert rows_of(out)["glitch"][2] == "transistors, extracted array"
+    assert legend_of(out)["transistors, extracted array"] == (
+        "transistor schematics of every block with the drawn src_array extracted (R and C)")

@@ -22,7 +22,7 @@ from meas.waveform import crossing, fourier, mean  # noqa: E402
 
 SIZE = (6, 3)
 DPI = 90
-plt.rcParams.update({"font.size": 8})
+plt.rcParams.update({"font.size": 8, "figure.dpi": DPI})
 
 # the model command's k = 53 waveforms: time (ns), v(OUTP), v(OUTN), the sample's own draw first
 MODEL_RECORD = "model_waveform.txt"
@@ -74,8 +74,44 @@ def netlist_kind(folder):
     return "transistors, " + (", ".join(extracted_cells(folder)) or "schematic")
 
 
-def save(figure, out):
+def fit(text, width, renderer):
+    """Break a title's lines at spaces so that each is at most width pixels wide."""
+    lines = []
+    for line in text.get_text().split("\n"):
+        words = line.split(" ")
+        current = words[0]
+        for word in words[1:]:
+            text.set_text(f"{current} {word}")
+            if text.get_window_extent(renderer).width > width:
+                lines.append(current)
+                current = word
+            else:
+                current = f"{current} {word}"
+        lines.append(current)
+    text.set_text("\n".join(lines))
+
+
+def arrange(figure):
+    """Lay the figure out with every title inside it."""
     figure.tight_layout()
+    renderer = figure.canvas.get_renderer()
+    margin = 0.03 * figure.bbox.width
+    for text in figure.texts:
+        fit(text, figure.bbox.width - 2 * margin, renderer)
+    for axes in figure.axes:
+        if axes.get_title():
+            # An axes title is centred on its axes, so its half width must fit on the narrower
+            # side.
+            box = axes.get_position()
+            centre = (box.x0 + box.x1) / 2 * figure.bbox.width
+            fit(axes.title, 2 * (min(centre, figure.bbox.width - centre) - margin), renderer)
+
+    # lay out again for the height of the broken titles
+    figure.tight_layout()
+
+
+def save(figure, out):
+    arrange(figure)
     figure.savefig(out, dpi=DPI)
     plt.close(figure)
     print(f"plots: wrote {out} ({Path(out).stat().st_size // 1024} kB)", flush=True)

@@ -121,10 +121,15 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; the project
 ## Using it
 
 You need the tools of this machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus
-Verilog, Yosys and the OpenROAD flow scripts under `$FLOW_HOME` (for the logic's routed flow), Magic, Netgen and KLayout (signoff runs them for the drawn array), Python 3 with numpy
-and gdstk, and `signoff`, the project's sign-off tool, which judges every row of the
-specification (read `signoff help`). `.ci/run` installs the Python packages into `build/venv` and
-checks that the rest is present.
+Verilog, Yosys and the OpenROAD flow scripts under `$FLOW_HOME` (for the logic's routed flow),
+Magic, Netgen and KLayout (signoff runs them for the drawn array), Python 3, and `signoff`, the
+project's sign-off tool, which judges every row of the specification (read `signoff help`).
+`.ci/run` checks that they are present and then runs `make test`.
+
+On its first run, `make` creates `build/venv` and installs numpy, pytest, matplotlib and gdstk
+into it. Every recipe then runs with `build/venv/bin` first on `PATH`, so the `python3` that
+signoff calls for the benches' measurements is the venv's. A later `make` does not install them
+again, and `make clean` keeps the venv (remove `build/venv` to renew it).
 
 The two commands are:
 
@@ -145,7 +150,7 @@ Other targets, outside CI:
 | `make logic-bench`, `make model-run`, `make flow` | the logic bench and reset test, the model command at `CORNER`, and the routed flow of the logic (`flow-plot` also draws it) |
 | `make noise` | the `.noise` estimate of the output at code 128, tt and ss_hot, written to `doc/runs/noise.md` |
 | `make plots PLOTS_ROOT=DIR PLOTS_RUN=TEXT` | the datasheet's curves from the run folders of one `signoff run` |
-| `make results PLOTS_ROOT=DIR PLOTS_RUN=TEXT` | the datasheet's results table from the reports of that run |
+| `make results PLOTS_ROOT=DIR PLOTS_RUN=TEXT` | the datasheet's results table from the reports of that run, which must hold a report of every configuration in `signoff/` |
 
 `CORNER=ss_hot make` runs the table at another corner. A whole-DAC bench at one corner takes 2 to
 34 minutes of one core (dnl is the longest); the wall times are in `doc/runs/wall_times.md`.
