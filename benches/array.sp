@@ -12,7 +12,7 @@ CIB vdda_ibias ibias 1p
 * reference path of the bias: input resistor, cascode drop, reference cascode into D15
 XRIN ibias vbc 0 rppd w=2u l=3.6u b=0
 XR1 vbc vbn 0 rppd w=2u l=24.2u b=0
-XMCR vbn vbc dref 0 sg13_hv_nmos w=80u l=0.45u ng=16
+XMCR vbn vbc dref 0 sg13_hv_nmos w=80u l=0.45u ng=4
 VMR dref d15 0
 
 XA d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15

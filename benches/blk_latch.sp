@@ -1,4 +1,4 @@
-blk_latch: clk_drv driving 30 latch_drv, MSB and LSB switch pairs as loads
+blk_latch: clk_drv driving 30 switch drivers (latch_drv_msb, latch_drv_lsb), MSB and LSB switch pairs as loads
 
 * Times are taken from the CLK fall at the clk_drv pin (VDD/2). Latch 1 (MSB) and 16 (LSB) are
 * measured. Timing probes around the CLK fall at 12.05 ns: setup, data arriving sur/suf before
@@ -7,22 +7,22 @@ blk_latch: clk_drv driving 30 latch_drv, MSB and LSB switch pairs as loads
 .param sur1=1.5n sur2=1.4n sur3=1.3n sur4=1.2n suf1=1.5n suf2=1.4n suf3=1.3n suf4=1.2n
 .param hdf1=2.3n hdf2=2.2n hdf3=2.1n hdf4=2.0n hdr1=2.3n hdr2=2.2n hdr3=2.1n hdr4=2.0n
 
-* supplies, each block on its own meter
-VDDC vddc 0 {vdd}
-VDDAC vddac 0 {vdda}
-VDDL vddl 0 {vdd}
-VDDAL vddal 0 {vdda}
-VDDSW vddsw 0 {vdda}
+* supplies, each block on its own meter, ramped up in the first nanosecond from zero
+VDDC vddc 0 PWL(0 0 1n {vdd})
+VDDAC vddac 0 PWL(0 0 1n {vdda})
+VDDL vddl 0 PWL(0 0 1n {vdd})
+VDDAL vddal 0 PWL(0 0 1n {vdda})
+VDDSW vddsw 0 PWL(0 0 1n {vdda})
 
 * VLO stand-in for the bias block's follower: ideal source, 5 ohm, 50 pF
-VLOS vlos 0 {vdda-0.8}
+VLOS vlos 0 PWL(0 0 1n {vdda-0.8})
 RLO vlos vlo 5
 CLO vlo 0 50p
 VMLO1 vlo vlo1 0
 VMLO16 vlo vlo16 0
 
 * switch current sinks: 251 uA reference, one MSB
-IREF vddsw vbn 251u
+IREF vddsw vbn PWL(0 0 1n 251u)
 XMREF vbn vbn 0 0 sg13_hv_nmos w=10u l=1u ng=2
 
 * clock: rises at 2.05 ns, falls at 4.05 ns + 4 ns k
@@ -72,10 +72,11 @@ VHR4 hrs4 0 PWL(0 {vdd} 10.5n {vdd} 10.6n 0 {12.0n+hdr4} 0 {12.1n+hdr4} {vdd})
 RHR4 hrs4 hr4 50
 
 * clock driver and its lines
-* Each line runs past 30 latches at about 20 um a cell: 600 um of metal at 0.2 fF/um.
+* The lines through the column are the drawn straps of each latch. The feed from clk_drv to the
+* middle of the column is about 50 um of metal at 0.2 fF/um (estimate).
 XCD clk ck ckb vddc vddac 0 clk_drv
-CWCK ck 0 120f
-CWCKB ckb 0 120f
+CWCK ck 0 10f
+CWCKB ckb 0 10f
 
 * switch pairs as in steer_msb and steer_lsb, each gate line with 5 fF of estimated wire;
 * drains at VDDA, sources on a sink
@@ -95,65 +96,65 @@ CWN gn vss 5f
 .ends swlsb
 
 * latches 1-15 MSB, 16-30 LSB; 1 and 16 measured, 2-13 and 17-20 the timing probes
-XL1 d1 ck ckb gp1 gn1 vddl vddal vlo1 0 latch_drv scale=1
+XL1 d1 ck ckb gp1 gn1 vddl vddal vlo1 0 latch_drv_msb
 XS1 gp1 gn1 vddsw vbn 0 swmsb
-XL2 sr1 ck ckb gp2 gn2 vddl vddal vlo 0 latch_drv scale=1
+XL2 sr1 ck ckb gp2 gn2 vddl vddal vlo 0 latch_drv_msb
 XS2 gp2 gn2 vddsw vbn 0 swmsb
-XL3 sr2 ck ckb gp3 gn3 vddl vddal vlo 0 latch_drv scale=1
+XL3 sr2 ck ckb gp3 gn3 vddl vddal vlo 0 latch_drv_msb
 XS3 gp3 gn3 vddsw vbn 0 swmsb
-XL4 sr3 ck ckb gp4 gn4 vddl vddal vlo 0 latch_drv scale=1
+XL4 sr3 ck ckb gp4 gn4 vddl vddal vlo 0 latch_drv_msb
 XS4 gp4 gn4 vddsw vbn 0 swmsb
-XL5 sr4 ck ckb gp5 gn5 vddl vddal vlo 0 latch_drv scale=1
+XL5 sr4 ck ckb gp5 gn5 vddl vddal vlo 0 latch_drv_msb
 XS5 gp5 gn5 vddsw vbn 0 swmsb
-XL6 hf1 ck ckb gp6 gn6 vddl vddal vlo 0 latch_drv scale=1
+XL6 hf1 ck ckb gp6 gn6 vddl vddal vlo 0 latch_drv_msb
 XS6 gp6 gn6 vddsw vbn 0 swmsb
-XL7 hf2 ck ckb gp7 gn7 vddl vddal vlo 0 latch_drv scale=1
+XL7 hf2 ck ckb gp7 gn7 vddl vddal vlo 0 latch_drv_msb
 XS7 gp7 gn7 vddsw vbn 0 swmsb
-XL8 hf3 ck ckb gp8 gn8 vddl vddal vlo 0 latch_drv scale=1
+XL8 hf3 ck ckb gp8 gn8 vddl vddal vlo 0 latch_drv_msb
 XS8 gp8 gn8 vddsw vbn 0 swmsb
-XL9 hf4 ck ckb gp9 gn9 vddl vddal vlo 0 latch_drv scale=1
+XL9 hf4 ck ckb gp9 gn9 vddl vddal vlo 0 latch_drv_msb
 XS9 gp9 gn9 vddsw vbn 0 swmsb
-XL10 sf1 ck ckb gp10 gn10 vddl vddal vlo 0 latch_drv scale=1
+XL10 sf1 ck ckb gp10 gn10 vddl vddal vlo 0 latch_drv_msb
 XS10 gp10 gn10 vddsw vbn 0 swmsb
-XL11 sf2 ck ckb gp11 gn11 vddl vddal vlo 0 latch_drv scale=1
+XL11 sf2 ck ckb gp11 gn11 vddl vddal vlo 0 latch_drv_msb
 XS11 gp11 gn11 vddsw vbn 0 swmsb
-XL12 sf3 ck ckb gp12 gn12 vddl vddal vlo 0 latch_drv scale=1
+XL12 sf3 ck ckb gp12 gn12 vddl vddal vlo 0 latch_drv_msb
 XS12 gp12 gn12 vddsw vbn 0 swmsb
-XL13 sf4 ck ckb gp13 gn13 vddl vddal vlo 0 latch_drv scale=1
+XL13 sf4 ck ckb gp13 gn13 vddl vddal vlo 0 latch_drv_msb
 XS13 gp13 gn13 vddsw vbn 0 swmsb
-XL14 dall ck ckb gp14 gn14 vddl vddal vlo 0 latch_drv scale=1
+XL14 dall ck ckb gp14 gn14 vddl vddal vlo 0 latch_drv_msb
 XS14 gp14 gn14 vddsw vbn 0 swmsb
-XL15 dall ck ckb gp15 gn15 vddl vddal vlo 0 latch_drv scale=1
+XL15 dall ck ckb gp15 gn15 vddl vddal vlo 0 latch_drv_msb
 XS15 gp15 gn15 vddsw vbn 0 swmsb
-XL16 d1 ck ckb gp16 gn16 vddl vddal vlo16 0 latch_drv scale=0.0625
+XL16 d1 ck ckb gp16 gn16 vddl vddal vlo16 0 latch_drv_lsb
 XS16 gp16 gn16 vddsw vbn 0 swlsb
-XL17 hr1 ck ckb gp17 gn17 vddl vddal vlo 0 latch_drv scale=0.0625
+XL17 hr1 ck ckb gp17 gn17 vddl vddal vlo 0 latch_drv_lsb
 XS17 gp17 gn17 vddsw vbn 0 swlsb
-XL18 hr2 ck ckb gp18 gn18 vddl vddal vlo 0 latch_drv scale=0.0625
+XL18 hr2 ck ckb gp18 gn18 vddl vddal vlo 0 latch_drv_lsb
 XS18 gp18 gn18 vddsw vbn 0 swlsb
-XL19 hr3 ck ckb gp19 gn19 vddl vddal vlo 0 latch_drv scale=0.0625
+XL19 hr3 ck ckb gp19 gn19 vddl vddal vlo 0 latch_drv_lsb
 XS19 gp19 gn19 vddsw vbn 0 swlsb
-XL20 hr4 ck ckb gp20 gn20 vddl vddal vlo 0 latch_drv scale=0.0625
+XL20 hr4 ck ckb gp20 gn20 vddl vddal vlo 0 latch_drv_lsb
 XS20 gp20 gn20 vddsw vbn 0 swlsb
-XL21 dall ck ckb gp21 gn21 vddl vddal vlo 0 latch_drv scale=0.0625
+XL21 dall ck ckb gp21 gn21 vddl vddal vlo 0 latch_drv_lsb
 XS21 gp21 gn21 vddsw vbn 0 swlsb
-XL22 dall ck ckb gp22 gn22 vddl vddal vlo 0 latch_drv scale=0.0625
+XL22 dall ck ckb gp22 gn22 vddl vddal vlo 0 latch_drv_lsb
 XS22 gp22 gn22 vddsw vbn 0 swlsb
-XL23 dall ck ckb gp23 gn23 vddl vddal vlo 0 latch_drv scale=0.0625
+XL23 dall ck ckb gp23 gn23 vddl vddal vlo 0 latch_drv_lsb
 XS23 gp23 gn23 vddsw vbn 0 swlsb
-XL24 dall ck ckb gp24 gn24 vddl vddal vlo 0 latch_drv scale=0.0625
+XL24 dall ck ckb gp24 gn24 vddl vddal vlo 0 latch_drv_lsb
 XS24 gp24 gn24 vddsw vbn 0 swlsb
-XL25 dall ck ckb gp25 gn25 vddl vddal vlo 0 latch_drv scale=0.0625
+XL25 dall ck ckb gp25 gn25 vddl vddal vlo 0 latch_drv_lsb
 XS25 gp25 gn25 vddsw vbn 0 swlsb
-XL26 dall ck ckb gp26 gn26 vddl vddal vlo 0 latch_drv scale=0.0625
+XL26 dall ck ckb gp26 gn26 vddl vddal vlo 0 latch_drv_lsb
 XS26 gp26 gn26 vddsw vbn 0 swlsb
-XL27 dall ck ckb gp27 gn27 vddl vddal vlo 0 latch_drv scale=0.0625
+XL27 dall ck ckb gp27 gn27 vddl vddal vlo 0 latch_drv_lsb
 XS27 gp27 gn27 vddsw vbn 0 swlsb
-XL28 dall ck ckb gp28 gn28 vddl vddal vlo 0 latch_drv scale=0.0625
+XL28 dall ck ckb gp28 gn28 vddl vddal vlo 0 latch_drv_lsb
 XS28 gp28 gn28 vddsw vbn 0 swlsb
-XL29 dall ck ckb gp29 gn29 vddl vddal vlo 0 latch_drv scale=0.0625
+XL29 dall ck ckb gp29 gn29 vddl vddal vlo 0 latch_drv_lsb
 XS29 gp29 gn29 vddsw vbn 0 swlsb
-XL30 dall ck ckb gp30 gn30 vddl vddal vlo 0 latch_drv scale=0.0625
+XL30 dall ck ckb gp30 gn30 vddl vddal vlo 0 latch_drv_lsb
 XS30 gp30 gn30 vddsw vbn 0 swlsb
 
 .save v(clk) v(ck) v(ckb) v(vddl) v(vddal) v(vlo)
@@ -164,11 +165,13 @@ XS30 gp30 gn30 vddsw vbn 0 swlsb
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-tran 10p 26n
+* Start from zero with the supplies rather than from an operating point, which 30 extracted
+* latches make slow to find at the cold corners; the first CLK falls write every latch.
+tran 10p 26n uic
 
 * levels
-meas tran vdd_v find v(vddl) at=1n
-meas tran vdda_v find v(vddal) at=1n
+meas tran vdd_v find v(vddl) at=1.5n
+meas tran vdda_v find v(vddal) at=1.5n
 let vh = vdd_v/2
 let vah = vdda_v/2
 * CLK falls 2 and 3

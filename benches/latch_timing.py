@@ -9,6 +9,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from meas.run import extracted_cells  # noqa: E402
+
 BENCH = "blk_latch"
 # NAME:CORNER[:PARAM=VALUE...]; r10 is the level shifters' worst case, VDD 1.08 V against VDDA 3.6 V at ss, -40 C
 CASES = ("ss_hot:ss_hot", "ff_cold:ff_cold", "r10:ss_cold:vdda=3.6")
@@ -110,7 +113,15 @@ def simulate(config, corner, points, out, params=None):
     if values["latch_errors"] != 0:
         raise RuntimeError(f"{logs[-1]}: latch_errors = {values['latch_errors']:g}")
     flags = {g: [values[f"{g}{i + 1}_ok"] == 1 for i in range(PROBES)] for g in points}
-    return flags, values
+    return flags, values, source(logs[-1].parent)
+
+
+def source(folder):
+    """What the run simulated: the cells taken from their layout, or the schematic."""
+    cells = extracted_cells(folder)
+    if not cells:
+        return "schematic"
+    return ", ".join(cells) + ", the rest schematic"
 
 
 def narrow(points, passed, bracket, label):
@@ -144,7 +155,7 @@ def search(config, case, steps):
         # whole picoseconds: signoff names each run's folder after its parameters
         points = {g: [float(round(lo + f * (hi - lo))) for f in fractions] for g, (lo, hi) in brackets.items()}
         print(f"{name}: run {step + 1} of {steps + 1}", flush=True)
-        flags, values = simulate(config, corner, points, out, params)
+        flags, values, simulated = simulate(config, corner, points, out, params)
         if step == 0:
             wrong = [g for g, ok in flags.items() if ok[0] or not ok[-1]]
             if wrong:
@@ -158,18 +169,26 @@ def search(config, case, steps):
             "setup_edge": "falling" if setup == "suf" else "rising",
             "hold_ps": brackets[hold][1], "hold_fail_ps": brackets[hold][0],
             "hold_edge": "rising" if hold == "hdr" else "falling",
-            "brackets": brackets, "runs": steps + 1, "delay_ps": rows[0][1]}
+            "brackets": brackets, "runs": steps + 1, "delay_ps": rows[0][1], "source": simulated}
+
+
+def sources(results):
+    found = sorted({r["source"] for r in results})
+    if len(found) != 1:
+        raise RuntimeError(f"the cases simulated different netlists: {found}")
+    return found[0]
 
 
 def report(results, config, steps, command):
     lines = ["# Latch timing: setup, hold and switch path of latch_drv behind clk_drv", "",
              f"Run {datetime.date.today().isoformat()} with `{command}` "
              f"(bench {BENCH} through `signoff sim {config} {BENCH} --corner C --samples 0`, "
-             f"the r10 case with `--at vdda=3.6`; schematic; a section search with four setup and four hold "
+             f"the r10 case with `--at vdda=3.6`; {sources(results)}; a section search with four setup and four hold "
              f"probes a run: one run that checks both ends, then {steps} runs that each split the bracket into five).", "",
              "Times are from the CLK fall at the clk_drv pin to the mid-point of the data edge at its "
              "source, 50 ohm ahead of the latch_drv D pin. clk_drv drives 30 latches "
-             "(15 MSB and 15 LSB switch pairs, 5 fF of estimated wire on each gate line) and 120 fF of estimated wire a line. "
+             "(15 MSB and 15 LSB switch pairs, 5 fF of estimated wire on each gate line) through the clock straps "
+             "of the latches and 10 fF of estimated feed a line. "
              "A point passes when "
              "the probe latch's GP/GN cross within 50 ps of a reference latch that switches on the same "
              "edge and then hold more than half the swing until the next CLK fall. Setup is searched with "

@@ -21,7 +21,7 @@ REN en_drive en 50
 XRIN ibias vbc 0 rppd w=2u l=3.6u b=0
 XR1 vbc vbn 0 rppd w=2u l=24.2u b=0
 XCBC vbc 0 cap_cmim w=36.5u l=36.5u
-XMCR vbn vbc dref 0 sg13_hv_nmos w=80u l=0.45u ng=16
+XMCR vbn vbc dref 0 sg13_hv_nmos w=80u l=0.45u ng=4
 
 * the bias block's shut-down clamp on VBN, held off by EN and VDD
 XMCL vbn ncl 0 0 sg13_hv_nmos w=48u l=0.45u ng=8

@@ -15,7 +15,7 @@ XCBC VBC VSS cap_cmim w=36.5u l=36.5u
 
 * reference cascode, same as the MSB cell's
 * 3.14 uA/um at L 0.45 (tt, V_SB 1.0, V_DS 0.6): V_GS 0.95, V_ov 0.15
-XMCR VBN VBC DREF VSS sg13_hv_nmos w=80u l=0.45u ng=16
+XMCR VBN VBC DREF VSS sg13_hv_nmos w=80u l=0.45u ng=4
 
 * shut-down clamp, on unless both EN and VDD are high
 * V_GS = VDDA in triode: VBN about 8 mV with 251 uA; wide, so that it also holds VBN below

@@ -14,67 +14,67 @@ xbias IBIAS EN D15 VBN VBC VLO VDD VDDA VSS bias
 xarray D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 L0 L1 L2 L3 L4 L5 L6 L7 L8 L9 L10 L11 L12 L13 L14 VBN VSS src_array
 
 * MSB cells
-xlm0 TM0 CK CKB GPM0 GNM0 VDD VDDA VLO VSS latch_drv scale=1
+xlm0 TM0 CK CKB GPM0 GNM0 VDD VDDA VLO VSS latch_drv_msb
 xsm0 D0 OUTP OUTN GPM0 GNM0 VBC VSS steer_msb
-xlm1 TM1 CK CKB GPM1 GNM1 VDD VDDA VLO VSS latch_drv scale=1
+xlm1 TM1 CK CKB GPM1 GNM1 VDD VDDA VLO VSS latch_drv_msb
 xsm1 D1 OUTP OUTN GPM1 GNM1 VBC VSS steer_msb
-xlm2 TM2 CK CKB GPM2 GNM2 VDD VDDA VLO VSS latch_drv scale=1
+xlm2 TM2 CK CKB GPM2 GNM2 VDD VDDA VLO VSS latch_drv_msb
 xsm2 D2 OUTP OUTN GPM2 GNM2 VBC VSS steer_msb
-xlm3 TM3 CK CKB GPM3 GNM3 VDD VDDA VLO VSS latch_drv scale=1
+xlm3 TM3 CK CKB GPM3 GNM3 VDD VDDA VLO VSS latch_drv_msb
 xsm3 D3 OUTP OUTN GPM3 GNM3 VBC VSS steer_msb
-xlm4 TM4 CK CKB GPM4 GNM4 VDD VDDA VLO VSS latch_drv scale=1
+xlm4 TM4 CK CKB GPM4 GNM4 VDD VDDA VLO VSS latch_drv_msb
 xsm4 D4 OUTP OUTN GPM4 GNM4 VBC VSS steer_msb
-xlm5 TM5 CK CKB GPM5 GNM5 VDD VDDA VLO VSS latch_drv scale=1
+xlm5 TM5 CK CKB GPM5 GNM5 VDD VDDA VLO VSS latch_drv_msb
 xsm5 D5 OUTP OUTN GPM5 GNM5 VBC VSS steer_msb
-xlm6 TM6 CK CKB GPM6 GNM6 VDD VDDA VLO VSS latch_drv scale=1
+xlm6 TM6 CK CKB GPM6 GNM6 VDD VDDA VLO VSS latch_drv_msb
 xsm6 D6 OUTP OUTN GPM6 GNM6 VBC VSS steer_msb
-xlm7 TM7 CK CKB GPM7 GNM7 VDD VDDA VLO VSS latch_drv scale=1
+xlm7 TM7 CK CKB GPM7 GNM7 VDD VDDA VLO VSS latch_drv_msb
 xsm7 D7 OUTP OUTN GPM7 GNM7 VBC VSS steer_msb
-xlm8 TM8 CK CKB GPM8 GNM8 VDD VDDA VLO VSS latch_drv scale=1
+xlm8 TM8 CK CKB GPM8 GNM8 VDD VDDA VLO VSS latch_drv_msb
 xsm8 D8 OUTP OUTN GPM8 GNM8 VBC VSS steer_msb
-xlm9 TM9 CK CKB GPM9 GNM9 VDD VDDA VLO VSS latch_drv scale=1
+xlm9 TM9 CK CKB GPM9 GNM9 VDD VDDA VLO VSS latch_drv_msb
 xsm9 D9 OUTP OUTN GPM9 GNM9 VBC VSS steer_msb
-xlm10 TM10 CK CKB GPM10 GNM10 VDD VDDA VLO VSS latch_drv scale=1
+xlm10 TM10 CK CKB GPM10 GNM10 VDD VDDA VLO VSS latch_drv_msb
 xsm10 D10 OUTP OUTN GPM10 GNM10 VBC VSS steer_msb
-xlm11 TM11 CK CKB GPM11 GNM11 VDD VDDA VLO VSS latch_drv scale=1
+xlm11 TM11 CK CKB GPM11 GNM11 VDD VDDA VLO VSS latch_drv_msb
 xsm11 D11 OUTP OUTN GPM11 GNM11 VBC VSS steer_msb
-xlm12 TM12 CK CKB GPM12 GNM12 VDD VDDA VLO VSS latch_drv scale=1
+xlm12 TM12 CK CKB GPM12 GNM12 VDD VDDA VLO VSS latch_drv_msb
 xsm12 D12 OUTP OUTN GPM12 GNM12 VBC VSS steer_msb
-xlm13 TM13 CK CKB GPM13 GNM13 VDD VDDA VLO VSS latch_drv scale=1
+xlm13 TM13 CK CKB GPM13 GNM13 VDD VDDA VLO VSS latch_drv_msb
 xsm13 D13 OUTP OUTN GPM13 GNM13 VBC VSS steer_msb
-xlm14 TM14 CK CKB GPM14 GNM14 VDD VDDA VLO VSS latch_drv scale=1
+xlm14 TM14 CK CKB GPM14 GNM14 VDD VDDA VLO VSS latch_drv_msb
 xsm14 D14 OUTP OUTN GPM14 GNM14 VBC VSS steer_msb
 
 * LSB cells
-xll0 TL0 CK CKB GPL0 GNL0 VDD VDDA VLO VSS latch_drv scale=0.0625
+xll0 TL0 CK CKB GPL0 GNL0 VDD VDDA VLO VSS latch_drv_lsb
 xsl0 L0 OUTP OUTN GPL0 GNL0 VBC VSS steer_lsb
-xll1 TL1 CK CKB GPL1 GNL1 VDD VDDA VLO VSS latch_drv scale=0.0625
+xll1 TL1 CK CKB GPL1 GNL1 VDD VDDA VLO VSS latch_drv_lsb
 xsl1 L1 OUTP OUTN GPL1 GNL1 VBC VSS steer_lsb
-xll2 TL2 CK CKB GPL2 GNL2 VDD VDDA VLO VSS latch_drv scale=0.0625
+xll2 TL2 CK CKB GPL2 GNL2 VDD VDDA VLO VSS latch_drv_lsb
 xsl2 L2 OUTP OUTN GPL2 GNL2 VBC VSS steer_lsb
-xll3 TL3 CK CKB GPL3 GNL3 VDD VDDA VLO VSS latch_drv scale=0.0625
+xll3 TL3 CK CKB GPL3 GNL3 VDD VDDA VLO VSS latch_drv_lsb
 xsl3 L3 OUTP OUTN GPL3 GNL3 VBC VSS steer_lsb
-xll4 TL4 CK CKB GPL4 GNL4 VDD VDDA VLO VSS latch_drv scale=0.0625
+xll4 TL4 CK CKB GPL4 GNL4 VDD VDDA VLO VSS latch_drv_lsb
 xsl4 L4 OUTP OUTN GPL4 GNL4 VBC VSS steer_lsb
-xll5 TL5 CK CKB GPL5 GNL5 VDD VDDA VLO VSS latch_drv scale=0.0625
+xll5 TL5 CK CKB GPL5 GNL5 VDD VDDA VLO VSS latch_drv_lsb
 xsl5 L5 OUTP OUTN GPL5 GNL5 VBC VSS steer_lsb
-xll6 TL6 CK CKB GPL6 GNL6 VDD VDDA VLO VSS latch_drv scale=0.0625
+xll6 TL6 CK CKB GPL6 GNL6 VDD VDDA VLO VSS latch_drv_lsb
 xsl6 L6 OUTP OUTN GPL6 GNL6 VBC VSS steer_lsb
-xll7 TL7 CK CKB GPL7 GNL7 VDD VDDA VLO VSS latch_drv scale=0.0625
+xll7 TL7 CK CKB GPL7 GNL7 VDD VDDA VLO VSS latch_drv_lsb
 xsl7 L7 OUTP OUTN GPL7 GNL7 VBC VSS steer_lsb
-xll8 TL8 CK CKB GPL8 GNL8 VDD VDDA VLO VSS latch_drv scale=0.0625
+xll8 TL8 CK CKB GPL8 GNL8 VDD VDDA VLO VSS latch_drv_lsb
 xsl8 L8 OUTP OUTN GPL8 GNL8 VBC VSS steer_lsb
-xll9 TL9 CK CKB GPL9 GNL9 VDD VDDA VLO VSS latch_drv scale=0.0625
+xll9 TL9 CK CKB GPL9 GNL9 VDD VDDA VLO VSS latch_drv_lsb
 xsl9 L9 OUTP OUTN GPL9 GNL9 VBC VSS steer_lsb
-xll10 TL10 CK CKB GPL10 GNL10 VDD VDDA VLO VSS latch_drv scale=0.0625
+xll10 TL10 CK CKB GPL10 GNL10 VDD VDDA VLO VSS latch_drv_lsb
 xsl10 L10 OUTP OUTN GPL10 GNL10 VBC VSS steer_lsb
-xll11 TL11 CK CKB GPL11 GNL11 VDD VDDA VLO VSS latch_drv scale=0.0625
+xll11 TL11 CK CKB GPL11 GNL11 VDD VDDA VLO VSS latch_drv_lsb
 xsl11 L11 OUTP OUTN GPL11 GNL11 VBC VSS steer_lsb
-xll12 TL12 CK CKB GPL12 GNL12 VDD VDDA VLO VSS latch_drv scale=0.0625
+xll12 TL12 CK CKB GPL12 GNL12 VDD VDDA VLO VSS latch_drv_lsb
 xsl12 L12 OUTP OUTN GPL12 GNL12 VBC VSS steer_lsb
-xll13 TL13 CK CKB GPL13 GNL13 VDD VDDA VLO VSS latch_drv scale=0.0625
+xll13 TL13 CK CKB GPL13 GNL13 VDD VDDA VLO VSS latch_drv_lsb
 xsl13 L13 OUTP OUTN GPL13 GNL13 VBC VSS steer_lsb
-xll14 TL14 CK CKB GPL14 GNL14 VDD VDDA VLO VSS latch_drv scale=0.0625
+xll14 TL14 CK CKB GPL14 GNL14 VDD VDDA VLO VSS latch_drv_lsb
 xsl14 L14 OUTP OUTN GPL14 GNL14 VBC VSS steer_lsb
 
 * terminations

@@ -17,10 +17,10 @@ noise: build/gds/src_array.gds
 	  $(foreach corner,$(NOISE_CORNERS),$(corner)=build/noise/$(corner))
 
 # typical curves from the run folders of one signoff run, and the array's picture
-plots: layout-plot
+plots: layout-plot steer-plot latch-plot
 	$(PLOTS_PYTHON) doc/plots/make_plots.py $(PLOTS_ROOT) --run "$(PLOTS_RUN)"
 
 # the datasheet's results table from the reports of one signoff run of each configuration
 results:
-	$(PYTHON) doc/results.py $(PLOTS_ROOT)/report.json $(dir $(PLOTS_ROOT))src_array/report.json \
+	$(PYTHON) doc/results.py $(foreach config,$(CONFIGS),$(dir $(PLOTS_ROOT))$(basename $(notdir $(config)))/report.json) \
 	  --root $(RESULTS_ROOT) --run "$(PLOTS_RUN)" --fill doc/datasheet.md

@@ -91,3 +91,26 @@ def test_budget_refuses_a_missing_figure():
     del values["cross_lsb_down_pct"]
     with pytest.raises(RuntimeError):
         latch_timing.budget(values, "x", "tt")
+
+
+def test_source_names_the_extracted_cells(tmp_path):
+    print("latch timing: a run's cell netlist tells extracted cells from schematic")
+    (tmp_path / "cells.spice").write_text("* latch_drv_msb, extracted by Magic\n.subckt latch_drv_msb D\n.ends\n"
+                                          "* latch_drv_lsb, extracted by Magic\n* clk_drv, schematic\n")
+    assert latch_timing.source(tmp_path) == ("latch_drv_msb extracted (C only), latch_drv_lsb extracted (C only), "
+                                             "the rest schematic")
+    (tmp_path / "cells.spice").write_text("* clk_drv, schematic\n")
+    assert latch_timing.source(tmp_path) == "schematic"
+
+
+def test_source_refuses_a_run_without_its_cell_netlist(tmp_path):
+    print("latch timing: no cell netlist, so the source is unknown, must fail")
+    with pytest.raises(ValueError):
+        latch_timing.source(tmp_path)
+
+
+def test_sources_refuses_mixed_cases():
+    print("latch timing: cases that simulated different netlists are refused")
+    assert latch_timing.sources([{"source": "schematic"}, {"source": "schematic"}]) == "schematic"
+    with pytest.raises(RuntimeError):
+        latch_timing.sources([{"source": "schematic"}, {"source": "latch_drv_msb extracted (C only)"}])

@@ -46,6 +46,7 @@ Each failure met while building tansy-steer, with its cause and the fix that wen
 | Drain nets of the array carried 216 or 322 fF, with 117 fF between neighbouring drains | the four MSB tracks of a row channel sat in adjacent slots at minimum spacing across the whole width | tracks spread to slots 1, 5, 9 and 13: 131 to 168 fF on every D net with the VBN mesh |
 | The placement command stopped with an AttributeError | `design/src_array.py` and `layout/src_array.py` share a module name, and the wrong one was imported | the layout script is loaded by its path |
 | The first ground-drop figure, 0.104 mV, was too low | the VSS bars were taken as ideal ground | the bars' sheet resistance is included and VSS is fed only at the middle of each bar: 0.20 mV |
+| The first extraction of steer_msb failed LVS with 6 devices against 3 and 9 nets against 8 | each of the pair's two COM rows joined its own cascode drain strip, but the rows were not joined to each other | a metal 2 link joins the two COM rows in the gap between the cascode and the pair |
 
 ## Logic and benches
 
@@ -84,3 +85,6 @@ Each failure met while building tansy-steer, with its cause and the fix that wen
 | The planted fault lsb_slave_load gave no figure at ss_hot in CI (`no crossing of 0 after 4.501e-09 s`), so signoff could not see the row fail | the switching deck ended 2 ns after its last CLK fall and the model's parameters refused any crossing later than half a period, while a slave latch stays open until the next CLK rise has come through the clock path | the deck runs long enough for a crossing up to three quarters of a period after its fall, which the model's output grid still allows, and later ones fail |
 | With the LSB pairs crossing with the MSB's, the circuit's largest spur near fs/10 beside the ideal record's (-72.6 dBc at bin 63, tt) stood 11 dB above the model's, on odd bins | the model switched each source at its gate crossing, but the currents do not move there: per switching event the transistor output carried an area that a fit over the tone's 128 periods put at about 5 ps late per MSB unit and 14 ps early per LSB unit | the switching deck moves each group alone (MSB on, LSB on, MSB off, LSB off, at twice the DAC's period so that each step settles before the next CLK rise), and each group and direction takes the lag of its output step's area on top of its pairs' own crossings |
 | `import model` in the unit tests found the command script `benches/model.py` | other tests put `benches/` on the path | the script is `benches/model_command.py` |
+| The zout bench of the steering cells was refused: the deck never used `{vdd}`, and with bias listed as a cell the row read "bias has no layout yet" | a steering cell has no VDD supply, and a listed cell with no layout makes a drawn cell's row a schematic reading | the zout decks build the bias block's reference path and its VDD-gated clamp on VBN from kit devices, and a test holds those devices to cells/bias.sp |
+| In the zout bench an instance was both the bias's R1 and a reference unit device | the unit devices were generated with an XR prefix | they are XREF and XSRC; the figures did not change |
+| The datasheet's curves cut their titles at the left edge | titles were never wrapped, and text measured at 100 dpi is about 7 % narrower than in the 90 dpi PNG | titles are wrapped to the figure, measured at the output's resolution, with a test that draws every plot under a long title |

@@ -1,24 +1,24 @@
 # Latch timing: setup, hold and switch path of latch_drv behind clk_drv
 
-Run 2026-12-23 with `python3 benches/latch_timing.py --config benches/blocks.toml --cases ss_hot:ss_hot,ff_cold:ff_cold,r10:ss_cold:vdda=3.6 --steps 2 --out doc/runs/latch_timing.md` (bench blk_latch through `signoff sim benches/blocks.toml blk_latch --corner C --samples 0`, the r10 case with `--at vdda=3.6`; schematic; a section search with four setup and four hold probes a run: one run that checks both ends, then 2 runs that each split the bracket into five).
+Run 2026-12-24 with `python3 benches/latch_timing.py --config benches/blocks.toml --cases ss_hot:ss_hot,ff_cold:ff_cold,r10:ss_cold:vdda=3.6 --steps 3 --out doc/runs/latch_timing.md` (bench blk_latch through `signoff sim benches/blocks.toml blk_latch --corner C --samples 0`, the r10 case with `--at vdda=3.6`; latch_drv_msb extracted (C only), latch_drv_lsb extracted (C only), the rest schematic; a section search with four setup and four hold probes a run: one run that checks both ends, then 3 runs that each split the bracket into five).
 
-Times are from the CLK fall at the clk_drv pin to the mid-point of the data edge at its source, 50 ohm ahead of the latch_drv D pin. clk_drv drives 30 latches (15 MSB and 15 LSB switch pairs, 5 fF of estimated wire on each gate line) and 120 fF of estimated wire a line. A point passes when the probe latch's GP/GN cross within 50 ps of a reference latch that switches on the same edge and then hold more than half the swing until the next CLK fall. Setup is searched with rising and with falling data, hold with falling and with rising data, and the worse of each pair is the figure.
+Times are from the CLK fall at the clk_drv pin to the mid-point of the data edge at its source, 50 ohm ahead of the latch_drv D pin. clk_drv drives 30 latches (15 MSB and 15 LSB switch pairs, 5 fF of estimated wire on each gate line) through the clock straps of the latches and 10 fF of estimated feed a line. A point passes when the probe latch's GP/GN cross within 50 ps of a reference latch that switches on the same edge and then hold more than half the swing until the next CLK fall. Setup is searched with rising and with falling data, hold with falling and with rising data, and the worse of each pair is the figure.
 
 Setup is the latest data arrival before the CLK fall that still gives the right output. Hold is the earliest change after the fall that leaves the output undisturbed. The margins are what the architecture's data timing leaves: data arrives at the latest 1200 ps before the fall and changes at the earliest 2300 ps after it. The limits are setup margin >= 300 ps and hold margin >= 500 ps, and the logic must deliver TM/TL by setup + 300 ps before the CLK fall.
 
 | case | setup (ps before fall) | hold (ps after fall) | setup margin (ps) | hold margin (ps) | TM/TL due (ps before fall) | runs | verdict |
 |---|---|---|---|---|---|---|---|
-| ss_hot (ss_hot) | 460 (falling data; fails at 433) | 936 (rising data; fails at 907) | 740 | 1364 | 760 | 3 | pass |
-| ff_cold (ff_cold) | 87 (falling data; fails at 61) | 408 (rising data; fails at 379) | 1113 | 1892 | 387 | 3 | pass |
-| r10 (ss_cold, vdda 3.6) | 327 (falling data; fails at 300) | 672 (rising data; fails at 643) | 873 | 1628 | 627 | 3 | pass |
+| ss_hot (ss_hot) | 583 (falling data; fails at 578) | 930 (rising data; fails at 924) | 617 | 1370 | 883 | 4 | pass |
+| ff_cold (ff_cold) | 98 (falling data; fails at 92) | 379 (rising data; fails at 373) | 1102 | 1921 | 398 | 4 | pass |
+| r10 (ss_cold, vdda 3.6) | 722 (falling data; fails at 716) | 637 (rising data; fails at 631) | 478 | 1663 | 1022 | 4 | pass |
 
 A negative hold means the data may change that long before the CLK fall. Each edge direction separately (pass / fail, ps):
 
 | case | setup, rising data | setup, falling data | hold, falling data | hold, rising data |
 |---|---|---|---|---|
-| ss_hot | 380 / 353 | 460 / 433 | 789 / 760 | 936 / 907 |
-| ff_cold | 61 / 34 | 87 / 61 | 320 / 291 | 408 / 379 |
-| r10 | 247 / 220 | 327 / 300 | 585 / 555 | 672 / 643 |
+| ss_hot | 471 / 465 | 583 / 578 | 754 / 748 | 930 / 924 |
+| ff_cold | 56 / 50 | 98 / 92 | 285 / 279 | 379 / 373 |
+| r10 | 615 / 610 | 722 / 716 | 496 / 490 | 637 / 631 |
 
 ## Switch path
 
@@ -26,7 +26,7 @@ From the first run of each case. The delay runs from the CLK fall at the pin to 
 
 | case | CLK fall to crossing (ps) | MSB crossing (% of swing) | LSB crossing (% of swing) | MSB against LSB driver skew (ps) | clock tree skew (ps) |
 |---|---|---|---|---|---|
-| ss_hot | 1325.3 (FAIL) | 95.5 | 91.2 | 93.0 (FAIL) | 0.7 |
-| ff_cold | 584.3 | 93.5 | 89.8 | 17.0 | 11.1 |
-| r10 | 962.2 | 93.7 | 89.4 | 51.0 (FAIL) | 4.2 |
+| ss_hot | 1358.7 (FAIL) | 88.9 | 88.6 | 97.5 (FAIL) | 7.0 |
+| ff_cold | 592.7 | 80.3 | 82.1 | 18.5 | 13.4 |
+| r10 | 977.8 | 82.7 | 85.8 | 47.3 (FAIL) | 3.0 |
 | limit | <= 1200 at ss_hot | >= 80 | >= 80 | <= 25 | <= 15 |

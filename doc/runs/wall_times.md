@@ -42,6 +42,24 @@ The 26-device latch did not lower the cost of a time point measurably on the dyn
 30 latches are 780 of about 1,400 PSP devices now, and the loaded machine hides a change of less
 than about 20 %.
 
+## The drawn switching core on a dnl slice
+
+Before the core was closed, the dnl deck was timed on its 30 ns slice at tt with the switching core
+as schematics and with steer_msb, steer_lsb and both latch_drv variants extracted (C only) in its
+place, `python3 benches/cost.py --label drawn -j 1 dnl` on the working tree and the same command
+with `--root` on a copy whose tansy configuration had no layout keys for the core. The two ran side
+by side, twice, on 2026-12-24 while three to five other simulations shared the machine, so their
+milliseconds a point read high against an idle machine.
+
+| dnl slice | PSP devices | capacitors | points/ns | ms/point, pair 1 | ms/point, pair 2 |
+|---|---|---|---|---|---|
+| switching core as schematics | 1,345 | 0 in the core | 25.1 | 50.0 | 44.8 |
+| switching core extracted | 1,420 | 751 | 25.1 to 25.4 | 50.2 | 46.9 |
+
+The extracted core adds 75 devices (the MSB cascode's four fingers and the switch pairs' second
+fingers), 5.6 % of the deck, and 0.4 to 4.7 % to the cost of a point. The latches were drawn one
+finger a device, so they add none. Magic's coupling capacitors cost nearly nothing.
+
 ## Settings of the static benches
 
 The plan allowed the static benches (convert, dnl, startup) a 250 ps largest step, `xtrtol` 20,
