@@ -114,13 +114,15 @@ cwl11 L11 VSS 10f
 cwl12 L12 VSS 10f
 cwl13 L13 VSS 10f
 cwl14 L14 VSS 10f
-* The output rails join 30 switch drains, about 400 um each.
-cwoutp OUTP VSS 80f
-cwoutn OUTN VSS 80f
-* The clock lines run past the 30 latches at about 20 um a cell, 600 um of metal at 0.2 fF/um.
-cwck CK VSS 120f
-cwckb CKB VSS 120f
-* Switch gate lines are short, latch beside switch.
+* The output rails run through the drawn steering cells; the link from the column's middle to
+* the terminations is about 100 um of metal at 0.2 fF/um (estimate).
+cwoutp OUTP VSS 20f
+cwoutn OUTN VSS 20f
+* The clock lines run through the drawn latches; the feed from clk_drv to the latch column's
+* middle is about 50 um of metal at 0.2 fF/um (estimate).
+cwck CK VSS 10f
+cwckb CKB VSS 10f
+* Switch gate lines, latch beside switch, about 20 um each (estimate).
 cwgpm0 GPM0 VSS 5f
 cwgnm0 GNM0 VSS 5f
 cwgpm1 GPM1 VSS 5f

@@ -238,3 +238,74 @@ short decks (clk_drv alone, one latch_drv behind it) and by rerunning the placem
        400 to 1055 ps late and takes ``sfdr_nyquist`` to 42.1 to 48.6 dBc at every corner
        (``signoff sim`` of a patched copy, model). The model switches each source at its gate
        crossing plus its group's current lag, read from the area of that group's output step.
+
+Revision 3
+----------
+
+The plan's third revision, which draws the switching core and adds the modes, was reviewed
+against the project's records and the clean-clone run of f1031aa, by reading and hand
+calculation. R21 and R22 concern the modes, which come after the drawn core; until then they
+stand in ``signoff/pending`` as ``full_scale_range`` and ``standby``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - R19
+     - Once latch_drv has a layout key, every bench simulates the extraction of the unchanged
+       GDS, so the planted fault ``lsb_slave_load`` (a patch to the schematic) changes nothing,
+       is not caught, and tansy ends SIGNOFF FAIL; the renamed latch variants also break the
+       context lines of ``swapped_msb_outputs``.
+     - high
+     - The slip is planted in ``layout/latch_drv.py`` (the LSB variant's slave MIMs at ten times
+       the LSB share of their area, 40 for 4.0 um^2) with ``build = "make gds"``; the patch
+       sets the schematic's MIMs to the same size, so the extraction matches and the benches
+       simulate the slip instead of stopping at the match. ``swapped_msb_outputs`` is
+       regenerated against the instance lines of latch_drv_msb and latch_drv_lsb.
+     - Both faults of ``signoff/tansy.toml`` in the clean-clone run. Before it, the patched copy
+       read ``sfdr_nyq_dbc`` 50.2, 47.2 and 49.0 dBc at tt, ss_hot and ss_cold with the LSB
+       currents 302, 493 and 360 ps late (``signoff sim`` of the model command, extracted core,
+       no mismatch), so the row fails at the slow corners.
+   * - R20
+     - Magic writes one device a finger: steer_msb's cascode alone is 16 fingers and latch_drv
+       holds 34, so the drawn core could add 35 to 40 % to every time point.
+     - high
+     - The cascode is drawn as four 20 um fingers (the schematic's ng is 4 to match), every
+       latch device as one finger; one extracted steer_msb and latch_drv were timed on a dnl
+       slice before the rest was closed.
+     - The slice record in ``doc/runs/wall_times.md``: 1,420 devices against 1,345, 0.4 to
+       4.7 % more time a point. The clean-clone run's wall time and core-minutes are recorded
+       there too.
+   * - R21
+     - At IBIAS 125.5 uA both bias drops halve: DREF falls to about 0.66 to 0.71 V against its
+       floor of V_ov + 0.2 V, and VLO rises to about VDDA - 0.4 V, where the off switch
+       conducts.
+     - high
+     - The bias holds R11 and the off switch's margin over the whole range, printed at 125.5
+       and 251 uA at the bias crossings, or the range narrows.
+     - Later: the full-scale range of the modes (block bench margins at both currents and the
+       2 mA rows), pending row ``full_scale_range``.
+   * - R22
+     - With EN low the logic's 40 registers still clock (0.69 mW of its 0.92 mW), d_cosim draws
+       nothing, and subtracting I x VDDA for the IBIAS source also removes what IBIAS burns
+       on chip.
+     - high
+     - The logic stops its own clock with a kit clock gate after its EN synchroniser, clk_drv
+       stops CK and CKB, and a goal adds the routed logic's EN-low power to the transistors'
+       standby figure; the IBIAS source's own (VDDA - V_IBIAS) x I is excluded.
+     - Later: the standby row and its goal of the modes, pending row ``standby``.
+   * - R23
+     - The drawn latch writes its master more slowly, so the setup that the flow's SDC stands
+       on grows and the setup slack (0.170 ns) can go negative.
+     - high
+     - Latch timing rerun on the extracted latch at ss_hot, ff_cold and the level-shift
+       crossing, the SDC renewed through its test, and the flow rerun.
+     - ``make latch-timing`` on the extracted latch (``doc/runs/latch_timing.md``): with the
+       first drawn master the setup at the level-shift crossing grew from 327 to 722 ps;
+       the master's pull-downs went from 6 to 8 um. The SDC and the flow figures are in
+       ``doc/runs/flow.md``.

@@ -8,9 +8,9 @@ set data_ports [get_ports {in_vec[9] in_vec[7] in_vec[6] in_vec[5] in_vec[4] in_
 set line_ports [get_ports {out_vec[*]}]
 
 # Latch timing at the CLK fall, worst case of the latch timing record
-set latch_setup 0.460
+set latch_setup 0.562
 set setup_margin 0.300
-set latch_hold 0.936
+set latch_hold 0.913
 
 # Pin buffer sg13g2_buf_1 at no load, 75 ps input slew, slow and fast Liberty
 # The driving cells below add the delay that the buffer's real load costs.

@@ -68,3 +68,18 @@ class Drawing:
         self.box(pin_layer, x0, y0, x1, y1)
         self.cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
                                   layer=text_layer[0], texttype=text_layer[1]))
+
+
+def draw_layers(axes, cell, shown):
+    """Fill each (layer, colour, alpha) of a cell into matplotlib axes, at the cell's extent."""
+    from matplotlib.collections import PolyCollection
+
+    for layer, colour, alpha in shown:
+        polygons = cell.get_polygons(layer=layer[0], datatype=layer[1])
+        axes.add_collection(PolyCollection([p.points for p in polygons], facecolors=colour,
+                                           edgecolors="none", alpha=alpha))
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    return x1 - x0, y1 - y0

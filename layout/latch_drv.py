@@ -16,13 +16,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 from kit import (ACTIV, CONT, GRID, CONT_SIZE, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5,  # noqa: E402
                  METAL_END_CAP, NWELL, PSD, THICK_OXIDE, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4,
-                 VIA_SIZE, Drawing, snap)
+                 VIA_SIZE, Drawing, draw_layers, snap)
 
 KIT_PYTHON = "/opt/eda/bin/python3"
 
 # slave dummy load: the MSB's MIM area and the LSB share on top of it, in um^2
 SLAVE_LOAD = 1.3
-LSB_SLAVE_SHARE = 8.6
+LSB_SLAVE_SHARE = 5.0
 
 
 def size_of(size, variant):
@@ -42,8 +42,8 @@ DEVICES = [
     (0, "B", "p", "MIP", "pmos", (1.8, 0.13), ("VDD", "D", "DB")),
     (1, "A", "n", "MMC", "nmosHV", (3.0, 0.45), ("VSS", "CK", "TM")),
     (1, "B", "n", "MSC", "nmosHV", (3.0, 0.45), ("VSS", "CKB", "TS")),
-    (2, "A", "n", "MMN2", "nmosHV", (6.0, 0.45), ("TM", "DB", "M")),
-    (2, "B", "n", "MMN1", "nmosHV", (6.0, 0.45), ("TM", "D", "MB")),
+    (2, "A", "n", "MMN2", "nmosHV", (8.0, 0.45), ("TM", "DB", "M")),
+    (2, "B", "n", "MMN1", "nmosHV", (8.0, 0.45), ("TM", "D", "MB")),
     (3, "A", "n", "MMK1", "nmosHV", (0.3, 0.9), ("VSS", "MB", "M")),
     (3, "B", "n", "MMK2", "nmosHV", (0.3, 0.9), ("VSS", "M", "MB")),
     (4, "A", "p", "MMP1", "pmosHV", (0.5, 0.6), ("M", "MB", "VDDA")),
@@ -54,10 +54,10 @@ DEVICES = [
     (6, "B", "n", "MSK2", "nmosHV", (0.3, 0.9), ("VSS", "S", "SB")),
     (7, "A", "p", "MSP1", "pmosHV", (1.5, 0.45), ("S", "SB", "VDDA")),
     (7, "B", "p", "MSP2", "pmosHV", (1.5, 0.45), ("SB", "S", "VDDA")),
-    (8, "A", "n", "MAN", "nmosHV", (2.4, 0.45), ("VSS", "S", "AS")),
-    (8, "B", "n", "MBN", "nmosHV", (2.4, 0.45), ("VSS", "SB", "ASB")),
-    (9, "A", "p", "MAP", "pmosHV", (0.5, 0.45), ("AS", "S", "VDDA")),
-    (9, "B", "p", "MBP", "pmosHV", (0.5, 0.45), ("ASB", "SB", "VDDA")),
+    (8, "A", "n", "MAN", "nmosHV", {"msb": (2.4, 0.45), "lsb": (2.0, 0.45)}, ("VSS", "S", "AS")),
+    (8, "B", "n", "MBN", "nmosHV", {"msb": (2.4, 0.45), "lsb": (2.0, 0.45)}, ("VSS", "SB", "ASB")),
+    (9, "A", "p", "MAP", "pmosHV", {"msb": (0.5, 0.45), "lsb": (0.7, 0.45)}, ("AS", "S", "VDDA")),
+    (9, "B", "p", "MBP", "pmosHV", {"msb": (0.5, 0.45), "lsb": (0.7, 0.45)}, ("ASB", "SB", "VDDA")),
     (10, "A", "p", "MUP", "pmosHV", OUTPUT_UP, ("VDDA", "S", "GP")),
     (10, "B", "p", "MUN", "pmosHV", OUTPUT_UP, ("VDDA", "SB", "GN")),
     (11, "A", "p", "MDP", "pmosHV", OUTPUT_DOWN, ("GP", "AS", "VLO")),
@@ -524,7 +524,6 @@ def plot(path, gds_files):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from matplotlib.collections import PolyCollection
 
     shown = [(NWELL, "#dddddd", 0.5), (ACTIV, "#2e8b57", 0.6), (GATPOLY, "#c0392b", 0.85),
              (METAL1, "#1f5fa0", 0.3), (METAL2, "#6a5acd", 0.35), (METAL3, "#b39ddb", 0.35),
@@ -533,14 +532,7 @@ def plot(path, gds_files):
     for axes, gds in zip(axes_list, gds_files):
         library = gdstk.read_gds(gds)
         top = library.top_level()[0]
-        for layer, colour, alpha in shown:
-            polygons = top.get_polygons(layer=layer[0], datatype=layer[1])
-            axes.add_collection(PolyCollection([p.points for p in polygons], facecolors=colour,
-                                               edgecolors="none", alpha=alpha))
-        (x0, y0), (x1, y1) = top.bounding_box()
-        axes.set_xlim(x0, x1)
-        axes.set_ylim(y0, y1)
-        axes.set_aspect("equal")
+        draw_layers(axes, top, shown)
         axes.set_title(top.name, fontsize=9)
         axes.set_xlabel("x (um)", fontsize=7)
         axes.tick_params(labelsize=7)

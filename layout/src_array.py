@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 import placement  # noqa: E402
 from kit import (ACTIV, CONT, CONT_IN_ACTIV, CONT_IN_POLY, CONT_SIZE, CONT_SPACE, CONT_TO_GATE,  # noqa: E402
                  GATPOLY, METAL1, METAL2, METAL3, METAL_END_CAP, POLY_END_CAP, PSD, THICK_OXIDE,
-                 THICK_OXIDE_MARGIN, VIA1, VIA2, VIA_SIZE, Drawing, snap)
+                 THICK_OXIDE_MARGIN, VIA1, VIA2, VIA_SIZE, Drawing, draw_layers, snap)
 
 CELL = "src_array"
 
@@ -311,20 +311,12 @@ def plot(path, gds):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from matplotlib.collections import PolyCollection
 
     library = gdstk.read_gds(gds)
     top = next(cell for cell in library.top_level() if cell.name == CELL)
     shown = [(METAL3, "#b39ddb", 0.35), (METAL2, "#1f5fa0", 0.35), (GATPOLY, "#c0392b", 0.85)]
     figure, axes = plt.subplots(figsize=(4.6, 5.8), dpi=90)
-    for layer, colour, alpha in shown:
-        polygons = top.get_polygons(layer=layer[0], datatype=layer[1])
-        axes.add_collection(PolyCollection([p.points for p in polygons], facecolors=colour,
-                                           edgecolors="none", alpha=alpha))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    axes.set_xlim(x0, x1)
-    axes.set_ylim(y0, y1)
-    axes.set_aspect("equal")
+    draw_layers(axes, top, shown)
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.set_title("src_array: gates (red), Metal2 (blue), Metal3 (violet)", fontsize=9)

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 from kit import (ACTIV, CONT, CONT_IN_ACTIV, CONT_IN_POLY, CONT_SIZE, CONT_SPACE, CONT_TO_GATE,  # noqa: E402
                  GATPOLY, METAL1, METAL2, METAL3, METAL_END_CAP, POLY_END_CAP, PSD, THICK_OXIDE, VIA1,
-                 VIA2, VIA_SIZE, Drawing, snap)
+                 VIA2, VIA_SIZE, Drawing, draw_layers, snap)
 
 
 @dataclass(frozen=True)
@@ -301,7 +301,6 @@ def plot(path, gds_files):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from matplotlib.collections import PolyCollection
 
     shown = [(ACTIV, "#2e8b57", 0.45), (GATPOLY, "#c0392b", 0.8), (METAL1, "#1f5fa0", 0.30),
              (METAL2, "#e08e0b", 0.35), (METAL3, "#8e44ad", 0.35)]
@@ -309,15 +308,8 @@ def plot(path, gds_files):
     for axis, gds in zip(np.atleast_1d(axes), gds_files):
         library = gdstk.read_gds(str(gds))
         top = library.top_level()[0]
-        for layer, colour, alpha in shown:
-            polygons = top.get_polygons(layer=layer[0], datatype=layer[1])
-            axis.add_collection(PolyCollection([p.points for p in polygons], facecolors=colour,
-                                               edgecolors="none", alpha=alpha))
-        (x0, y0), (x1, y1) = top.bounding_box()
-        axis.set_xlim(x0, x1)
-        axis.set_ylim(y0, y1)
-        axis.set_aspect("equal")
-        axis.set_title(f"{top.name}: {x1 - x0:.2f} x {y1 - y0:.2f} um", fontsize=9)
+        width, height = draw_layers(axis, top, shown)
+        axis.set_title(f"{top.name}: {width:.2f} x {height:.2f} um", fontsize=9)
         axis.tick_params(labelsize=7)
     np.atleast_1d(axes)[-1].set_xlabel("x (um); Activ green, poly red, Metal1 blue, Metal2 orange, Metal3 violet",
                                        fontsize=8)

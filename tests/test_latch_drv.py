@@ -180,9 +180,9 @@ def test_clock_straps_run_through_the_cell(drawn, layout):
 
 
 def test_slave_loads_follow_the_areas(drawn):
-    print("latch_drv: slave MIM 1.3 um^2 (MSB) and 9.9 um^2 (LSB), on the grid")
+    print("latch_drv: slave MIM 1.3 um^2 (MSB) and 6.3 um^2 (LSB), on the grid")
     assert drawn["msb"][1].load_side == pytest.approx(1.145)
-    assert drawn["lsb"][1].load_side == pytest.approx(3.15)
+    assert drawn["lsb"][1].load_side == pytest.approx(2.51)
 
 
 def test_gate_lines_are_equal(drawn):

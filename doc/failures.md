@@ -28,6 +28,11 @@ Each failure met while building tansy-steer, with its cause and the fix that wen
 | 35 uA flowed through the sources at VDDA near 1.1 V with VDD at 0 | the shut-down clamp's PMOS pull-up turned on only above its threshold, while IBIAS already lifted VBN | a 250 kohm rhigh pull-up and a 48 um clamp: below 0.9 uA at every crossing |
 | The 48 um clamp with a 1 Mohm pull-up made the VDDA ramp worse (25 uA at ss_cold) | the clamp's gate lagged the ramp by its RC | 250 kohm |
 | With 0.5 pF of MIM on the clamp's gate the output stayed at 4 mA 100 ns after EN fell, and the settle operating point failed at ss_hot | the gate RC was far too slow | the MIM removed |
+| The first drawn latch_drv took 2.65 ns from the CLK fall to the gate crossing at ss_hot, and its master did not finish writing while CK was high | 9 to 12 fF of wiring on M, MB, S and SB in a one-row layout, with each node's complement on the neighbouring track (4 to 5 fF between S and SB, and between M and MB) | mirror-image halves with every gate on a central channel, no complement on a neighbouring track, 0.7 um track pitch, and the master sized up: 1.36 ns at ss_hot on the latch bench |
+| With the drawn latch the setup at the level-shift crossing (ss, -40 C, VDD 1.08 V, VDDA 3.6 V) grew from 327 to 722 ps, and the flow's setup slack would have gone negative | the master's pull-downs (6 um, driven from 1.08 V) fight pull-ups 1.5 times stronger than the first cut's over the drawn wiring of M and MB; weaker pull-ups (L 0.75 or 0.9) left the latch bench's reference latches short of their level at ss_hot | pull-downs of 8 um with the L 0.6 pull-ups: setup 562 ps at ss_hot and 545 ps at the crossing |
+| In the whole DAC with the drawn core the 127-to-128 step overshot by about 5 LSB at ss_hot (glitch 2.69 pV*s against 0.81 with the core as schematics) | the LSB currents moved 74 ps after the MSB's (model switching deck), because the LSB slave's dummy load had been set on the schematic core | the LSB share of the dummy MIM was set again in the switching deck with the core extracted (1.0, 3.0 and 8.6 um^2 gave -51, -16 and +74 ps at ss_hot) |
+| With the smaller LSB dummy load the LSB gates crossed at 76 % of the swing at ff_cold, below the locked 80 % | the LSB slave node rises sooner under the lighter load, and the pre-driver turns the falling gate on sooner with it | the LSB pre-driver is n 2 um against p 0.7 um (the MSB's n 2.4 um against p 0.5 um): 86 % at ff_cold, and the share moved to 5.0 um^2 to keep the currents in step |
+| Raising the output pull-down from 2 to 3.2 um moved the crossing by less than 0.2 % | the crossing is set by when the falling gate starts, which waits for the rising slave node through the pre-driver | the crossing is set by the pre-driver's ratio (n 2.4 um against p 0.5 um in the MSB variant) |
 
 ## Open
 
@@ -47,6 +52,9 @@ Each failure met while building tansy-steer, with its cause and the fix that wen
 | The placement command stopped with an AttributeError | `design/src_array.py` and `layout/src_array.py` share a module name, and the wrong one was imported | the layout script is loaded by its path |
 | The first ground-drop figure, 0.104 mV, was too low | the VSS bars were taken as ideal ground | the bars' sheet resistance is included and VSS is fed only at the middle of each bar: 0.20 mV |
 | The first extraction of steer_msb failed LVS with 6 devices against 3 and 9 nets against 8 | each of the pair's two COM rows joined its own cascode drain strip, but the rows were not joined to each other | a metal 2 link joins the two COM rows in the gap between the cascode and the pair |
+| CK and CKB carried 8.9 fF a latch, and DRC flagged M3.b | the two clock straps were drawn 0.15 um apart | the straps sit in different slots: 2.7 and 3.1 fF |
+| DRC flagged MIM.f on the MSB latch's dummy load | a 1.14 um square is 1.2996 um^2, below the 1.30 um^2 minimum | 1.145 um square in the layout and the schematic |
+| Two latch layouts built at once failed with a missing file under /tmp | the kit's PCell library writes fixed files in /tmp when it loads | a file lock around each PCell run |
 
 ## Logic and benches
 
@@ -88,3 +96,4 @@ Each failure met while building tansy-steer, with its cause and the fix that wen
 | The zout bench of the steering cells was refused: the deck never used `{vdd}`, and with bias listed as a cell the row read "bias has no layout yet" | a steering cell has no VDD supply, and a listed cell with no layout makes a drawn cell's row a schematic reading | the zout decks build the bias block's reference path and its VDD-gated clamp on VBN from kit devices, and a test holds those devices to cells/bias.sp |
 | In the zout bench an instance was both the bias's R1 and a reference unit device | the unit devices were generated with an XR prefix | they are XREF and XSRC; the figures did not change |
 | The datasheet's curves cut their titles at the left edge | titles were never wrapped, and text measured at 100 dpi is about 7 % narrower than in the 90 dpi PNG | titles are wrapped to the figure, measured at the output's resolution, with a test that draws every plot under a long title |
+| The crossing and latch benches took over 4 minutes at the cold corners, and their operating points failed through gmin and source stepping | 30 extracted latches make a bistable operating point | the supplies ramp in 1 ns and the transient starts with `uic` |

@@ -8,17 +8,17 @@ Setup is the latest data arrival before the CLK fall that still gives the right 
 
 | case | setup (ps before fall) | hold (ps after fall) | setup margin (ps) | hold margin (ps) | TM/TL due (ps before fall) | runs | verdict |
 |---|---|---|---|---|---|---|---|
-| ss_hot (ss_hot) | 583 (falling data; fails at 578) | 930 (rising data; fails at 924) | 617 | 1370 | 883 | 4 | pass |
-| ff_cold (ff_cold) | 98 (falling data; fails at 92) | 379 (rising data; fails at 373) | 1102 | 1921 | 398 | 4 | pass |
-| r10 (ss_cold, vdda 3.6) | 722 (falling data; fails at 716) | 637 (rising data; fails at 631) | 478 | 1663 | 1022 | 4 | pass |
+| ss_hot (ss_hot) | 562 (falling data; fails at 556) | 913 (rising data; fails at 907) | 638 | 1387 | 862 | 4 | pass |
+| ff_cold (ff_cold) | 114 (falling data; fails at 109) | 379 (rising data; fails at 373) | 1086 | 1921 | 414 | 4 | pass |
+| r10 (ss_cold, vdda 3.6) | 545 (falling data; fails at 540) | 637 (rising data; fails at 631) | 655 | 1663 | 845 | 4 | pass |
 
 A negative hold means the data may change that long before the CLK fall. Each edge direction separately (pass / fail, ps):
 
 | case | setup, rising data | setup, falling data | hold, falling data | hold, rising data |
 |---|---|---|---|---|
-| ss_hot | 471 / 465 | 583 / 578 | 754 / 748 | 930 / 924 |
-| ff_cold | 56 / 50 | 98 / 92 | 285 / 279 | 379 / 373 |
-| r10 | 615 / 610 | 722 / 716 | 496 / 490 | 637 / 631 |
+| ss_hot | 428 / 422 | 562 / 556 | 743 / 737 | 913 / 907 |
+| ff_cold | 61 / 56 | 114 / 109 | 285 / 279 | 379 / 373 |
+| r10 | 411 / 406 | 545 / 540 | 496 / 490 | 637 / 631 |
 
 ## Switch path
 
@@ -26,7 +26,7 @@ From the first run of each case. The delay runs from the CLK fall at the pin to 
 
 | case | CLK fall to crossing (ps) | MSB crossing (% of swing) | LSB crossing (% of swing) | MSB against LSB driver skew (ps) | clock tree skew (ps) |
 |---|---|---|---|---|---|
-| ss_hot | 1358.7 (FAIL) | 88.9 | 88.6 | 97.5 (FAIL) | 7.0 |
-| ff_cold | 592.7 | 80.3 | 82.1 | 18.5 | 13.4 |
-| r10 | 977.8 | 82.7 | 85.8 | 47.3 (FAIL) | 3.0 |
+| ss_hot | 1351.5 (FAIL) | 89.1 | 82.7 | 5.3 | 6.6 |
+| ff_cold | 593.2 | 80.4 | 75.6 (FAIL) | 12.8 | 13.2 |
+| r10 | 979.4 | 82.9 | 79.9 (FAIL) | 4.6 | 2.8 |
 | limit | <= 1200 at ss_hot | >= 80 | >= 80 | <= 25 | <= 15 |
