@@ -9,16 +9,16 @@
 * From the routed block (flow bench, doc/runs/flow.md), Liberty corners without derate: the
 * logic's clock port (the CLK pin buffer's output at no load) to the latest of the 30 lines at
 * the block's edge, each line loaded by its routed wire and one sg13g2_buf_2 input:
-*   typ 1.20 V 25 C:   rise 485.7 ps, fall 477.4 ps, transitions (20-80 %) 66.2 / 51.8 ps
-*   slow 1.08 V 125 C: rise 776.2 ps, fall 768.1 ps, transitions 102.4 / 85.0 ps
-*   fast 1.32 V -40 C: rise 316.6 ps, fall 313.5 ps, transitions 42.9 / 35.5 ps
+*   typ 1.20 V 25 C:   rise 483.2 ps, fall 476.4 ps, transitions (20-80 %) 59.7 / 46.8 ps
+*   slow 1.08 V 125 C: rise 771.9 ps, fall 764.8 ps, transitions 92.5 / 76.8 ps
+*   fast 1.32 V -40 C: rise 314.8 ps, fall 312.8 ps, transitions 38.8 / 32.1 ps
 * The slow figures are at 125 C, so ss_hot (85 C) and ss_cold (-40 C) get a late line.
 * Edges: the 20-80 % transition over 0.6 gives the full ramp of the bridge.
 * Delay: the mean of rise and fall, less half a ramp (the bridge's mid-point lands at the
 * routed arrival) and the 1 ps of the input bridge.
-.param logic_rise = {vdd < 1.14 ? 171p : (vdd > 1.26 ? 71p : 110p)}
-.param logic_fall = {vdd < 1.14 ? 142p : (vdd > 1.26 ? 59p : 86p)}
-.param logic_delay = {vdd < 1.14 ? 693p : (vdd > 1.26 ? 281p : 431p)}
+.param logic_rise = {vdd < 1.14 ? 154p : (vdd > 1.26 ? 65p : 100p)}
+.param logic_fall = {vdd < 1.14 ? 128p : (vdd > 1.26 ? 53p : 78p)}
+.param logic_delay = {vdd < 1.14 ? 697p : (vdd > 1.26 ? 283p : 434p)}
 
 * input pins, one kit gate each
 * sg13g2_buf_1: the pins see a real gate (about 2.5 fF) and edge

@@ -10,7 +10,7 @@ set line_ports [get_ports {out_vec[*]}]
 # Latch timing at the CLK fall, worst case of the latch timing record
 set latch_setup 0.562
 set setup_margin 0.300
-set latch_hold 0.913
+set latch_hold 0.919
 
 # Pin buffer sg13g2_buf_1 at no load, 75 ps input slew, slow and fast Liberty
 # The driving cells below add the delay that the buffer's real load costs.

@@ -3,8 +3,9 @@
 tansy-steer converts an 8-bit offset-binary code at 250 MS/s into a differential current of
 4 mA full scale, sunk from two on-chip 50 ohm terminations returned to the analog supply. Every
 figure is intrinsic: the design has no trim and no calibration. The figures come from simulation
-of transistor schematics of the IHP SG13G2 kit with the drawn unit array extracted (capacitance
-only) and estimated wire loads between the blocks, from the real-number model where a record is
+of transistor schematics of the IHP SG13G2 kit with the drawn unit array and the drawn switching
+core (the 30 steering cells and their 30 switch drivers) extracted (capacitance only) and
+estimated wire loads between the blocks, from the real-number model where a record is
 too long for transistors, and from the routed layout of the logic. Each figure names the run that
 made it and which of these it comes from.
 
@@ -217,12 +218,36 @@ of the same clean-clone run). The goal total_power_mw adds the power row and the
 with IBIAS included (current path block bench, schematic, 2026-12-23). The figures at the other
 corners are printed by the bench and not judged.
 
+## Layout
+
+The unit array, the 30 steering cells and the 30 switch drivers are drawn by gdstk scripts,
+pass the kit's DRC and LVS in their own sign-off configurations, and are simulated from their
+extraction (capacitance only) in every whole-DAC bench. The bias, the clock driver and the
+terminations are still schematics, and the wires between blocks are estimated loads in
+cells/tansy_core.sp: 10 fF from each drain link of the array, 20 fF on each output, 10 fF on each
+clock line outside the drivers and 5 fF on each switch gate line.
+
+| block | size (um) | devices | sign-off configuration and its row |
+|---|---|---|---|
+| src_array | 205.8 x 277.5 | 342 (271 units, 71 dummies) | src_array: array_dnl, placement |
+| steer_msb | 32.4 x 6.3 | 8 | steer_msb: zout_msb |
+| steer_lsb | 32.4 x 4.6 | 3 | steer_lsb: zout_lsb |
+| latch_drv_msb, latch_drv_lsb | 29.5 x 30.2 | 24 MOS and 2 MIM each | latch_drv: crossing |
+
+The driver is about five times as tall as a steering cell, so a single column of 30 drivers
+does not fit beside the 162 um column of steering cells with gate lines of 20 um. The core's
+assembly, which is not drawn yet, has to fold the driver column or carry longer gate lines, and
+the 5 fF gate-line estimate stands until then. The figures behind the drawn cells' sizes
+(output impedance, crossing, the LSB timing and the glitch before and after) are recorded in
+doc/runs/switching_core.md.
+
 ## Typical curves
 
 The plotting script of the datasheet (`make plots`) draws these curves from the run folders of
 the clean-clone run of commit fbc8935, and each curve names in its title the run, the corner and
-the netlist it comes from. The layouts are drawn from the unit array's GDS (`make layout-plot`)
-and from the routed logic of the flow (`make flow-plot`, flow run of 2026-12-23).
+the netlist it comes from. The layouts are drawn from the GDS of the unit array, the steering
+cells and the switch driver (`make layout-plot`, `make steer-plot`, `make latch-plot`) and from
+the routed logic of the flow (`make flow-plot`, flow run of 2026-12-23).
 
 ![Transfer, DNL and INL at tt, sample 1](plots/dnl_tt.png)
 
@@ -237,6 +262,10 @@ and from the routed logic of the flow (`make flow-plot`, flow run of 2026-12-23)
 ![Start-up at code 200 at tt](plots/startup_tt.png)
 
 ![Unit array layout](plots/src_array_layout.png)
+
+![Steering cells](plots/steer_layout.png)
+
+![Switch driver, both variants](plots/latch_drv_layout.png)
 
 ![Routed logic](plots/tansy_logic_layout.png)
 

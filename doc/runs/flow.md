@@ -6,10 +6,10 @@ routed block in one OpenROAD session: the flow's own RCX parasitics, every clock
 the slow, fast and typical Liberty corners. The figures below come from the extracted layout of
 the routed block, not from SPICE.
 
-Run 2026-12-23 with `make flow-plot` (`python3 benches/flow.py --work build/flow --plot
-doc/plots/tansy_logic_layout.png`), OpenROAD 26Q2 and Yosys 0.69 on this machine, 2 cores. The
-same figures were printed by `signoff sim signoff/tansy.toml flow --corner tt --samples 0` on the
-same day; the flow takes no SPICE corner, so tt only names the run.
+Run 2026-12-24 with `signoff sim signoff/tansy.toml flow --corner tt --samples 0` and `make
+flow-plot` (`python3 benches/flow.py --work build/flow --plot doc/plots/tansy_logic_layout.png`),
+OpenROAD 26Q2 and Yosys 0.69 on this machine, after the latch timing was renewed on the extracted
+switch drivers. The flow takes no SPICE corner, so tt only names the run.
 
 ## Constraints
 
@@ -20,11 +20,11 @@ both together. A test (tests/test_flow.py) fails when they differ.
 | item | value | source |
 |---|---|---|
 | clock period | 4.0 ns | 250 MS/s |
-| latch setup before the CLK fall | 460 ps | latch timing record, ss_hot, worst of the three cases |
+| latch setup before the CLK fall | 562 ps | latch timing record, ss_hot, worst of the three cases |
 | margin on setup | 300 ps | architecture, timing budget of the switch path (R16) |
 | line driver sg13g2_buf_2 into the latch input | 150 ps | slow Liberty at 20 fF (latch input and wire, estimate) |
-| lines due before the CLK fall | 910 ps | the three rows above |
-| latch hold after the CLK fall | 936 ps | latch timing record, ss_hot |
+| lines due before the CLK fall | 1012 ps | the three rows above |
+| latch hold after the CLK fall | 919 ps | latch timing record, ss_hot |
 | CLK pin buffer sg13g2_buf_1 (source latency) | 105 ps slow, 54 ps fast | Liberty at no load and 75 ps input slew; the driving cell adds its real load |
 | derate | 0.95 early, 1.05 late | cells and wires, both corners |
 
@@ -37,11 +37,11 @@ behind their own pin buffers.
 | figure | value | row |
 |---|---|---|
 | violations | 0 | flow_violations |
-| setup slack, slow, derated | 0.170 ns | setup_slow |
+| setup slack, slow, derated | 0.0725 ns | setup_slow |
 | hold slack, slow, derated | 0.298 ns | hold_slow |
-| setup slack, fast, derated | 0.653 ns | setup_fast |
+| setup slack, fast, derated | 0.5525 ns | setup_fast |
 | hold slack, fast, derated | 0.125 ns | hold_fast |
-| logic power, k = 13 tone, typical | 0.918 mW | logic_power (2 mW budget) |
+| logic power, k = 13 tone, typical | 0.929 mW | logic_power (2 mW budget) |
 
 Violations add four counts, each 0 in this run: KLayout DRC of the final GDS with the platform's
 full deck (sg13g2_maximal), the detailed router's own DRC report, antenna nets (check_antennas),
@@ -49,8 +49,10 @@ and signal nets without wires. The deck runs with its global density rules off. 
 a whole chip (for example Metal1 at 35 to 60 % of the die): the 124 um block failed 15 of them
 without metal fill and 13 with the flow's fill. They are left to chip assembly.
 
-The worst setup path runs from an output register to its line: 0.17 ns at slow is its slack
-after the 910 ps that the lines must leave before the CLK fall. The worst hold path is the reset
+The worst setup path runs from an output register to its line: 0.0725 ns at slow is its slack
+after the 1012 ps that the lines must leave before the CLK fall. The drawn switch driver's master
+set that figure: with its first sizes the setup at the level-shift crossing was 722 ps, which
+would have left -0.09 ns (see the failures document). The worst hold path is the reset
 synchroniser's second stage at fast (enable_sync[0] to enable_sync[1]).
 
 Power comes from report_power at the typical corner with the activity of a VCD. The VCD is
@@ -73,9 +75,9 @@ lines at the block's edge, without derate. Transitions are 20 to 80 %, the worst
 
 | corner | CLK to line, rise | CLK to line, fall | transition, rise | transition, fall | logic_delay | logic_rise | logic_fall |
 |---|---|---|---|---|---|---|---|
-| slow 1.08 V 125 C | 776.2 ps | 768.1 ps | 102.4 ps | 85.0 ps | 693 ps | 171 ps | 142 ps |
-| typical 1.20 V 25 C | 485.7 ps | 477.4 ps | 66.2 ps | 51.8 ps | 431 ps | 110 ps | 86 ps |
-| fast 1.32 V -40 C | 316.6 ps | 313.5 ps | 42.9 ps | 35.5 ps | 281 ps | 71 ps | 59 ps |
+| slow 1.08 V 125 C | 771.9 ps | 764.8 ps | 92.5 ps | 76.8 ps | 697 ps | 154 ps | 128 ps |
+| typical 1.20 V 25 C | 483.2 ps | 476.4 ps | 59.7 ps | 46.8 ps | 434 ps | 100 ps | 78 ps |
+| fast 1.32 V -40 C | 314.8 ps | 312.8 ps | 38.8 ps | 32.1 ps | 283 ps | 65 ps | 53 ps |
 
 The bridge's ramp is the transition over 0.6. logic_delay is the mean of the rise and fall delays,
 less half a ramp and the 1 ps of the input bridge. The slow Liberty is at 125 C, so ss_hot (85 C)
@@ -93,9 +95,6 @@ gets lines that are late by a few per cent.
 
 ## Not run
 
-- The whole-DAC benches have not been run with these bridge delays. They put the lines about 0.4 ns
-  later than the earlier figures from the flop's clock-to-output alone (0.29 ns slow), because the
-  clock tree and the routed line wire are now counted.
 - LVS of the routed block was not run: the flow's `make lvs` fails as installed.
 - The routed netlist was simulated without delays (for activity and function only). No SDF
   simulation was run.

@@ -8,17 +8,17 @@ Setup is the latest data arrival before the CLK fall that still gives the right 
 
 | case | setup (ps before fall) | hold (ps after fall) | setup margin (ps) | hold margin (ps) | TM/TL due (ps before fall) | runs | verdict |
 |---|---|---|---|---|---|---|---|
-| ss_hot (ss_hot) | 562 (falling data; fails at 556) | 913 (rising data; fails at 907) | 638 | 1387 | 862 | 4 | pass |
+| ss_hot (ss_hot) | 562 (falling data; fails at 556) | 919 (rising data; fails at 913) | 638 | 1381 | 862 | 4 | pass |
 | ff_cold (ff_cold) | 114 (falling data; fails at 109) | 379 (rising data; fails at 373) | 1086 | 1921 | 414 | 4 | pass |
-| r10 (ss_cold, vdda 3.6) | 545 (falling data; fails at 540) | 637 (rising data; fails at 631) | 655 | 1663 | 845 | 4 | pass |
+| r10 (ss_cold, vdda 3.6) | 545 (falling data; fails at 540) | 620 (rising data; fails at 614) | 655 | 1680 | 845 | 4 | pass |
 
 A negative hold means the data may change that long before the CLK fall. Each edge direction separately (pass / fail, ps):
 
 | case | setup, rising data | setup, falling data | hold, falling data | hold, rising data |
 |---|---|---|---|---|
-| ss_hot | 428 / 422 | 562 / 556 | 743 / 737 | 913 / 907 |
+| ss_hot | 428 / 422 | 562 / 556 | 743 / 737 | 919 / 913 |
 | ff_cold | 61 / 56 | 114 / 109 | 285 / 279 | 379 / 373 |
-| r10 | 411 / 406 | 545 / 540 | 496 / 490 | 637 / 631 |
+| r10 | 411 / 406 | 545 / 540 | 496 / 490 | 620 / 614 |
 
 ## Switch path
 
@@ -26,7 +26,7 @@ From the first run of each case. The delay runs from the CLK fall at the pin to 
 
 | case | CLK fall to crossing (ps) | MSB crossing (% of swing) | LSB crossing (% of swing) | MSB against LSB driver skew (ps) | clock tree skew (ps) |
 |---|---|---|---|---|---|
-| ss_hot | 1351.5 (FAIL) | 89.1 | 82.7 | 5.3 | 6.6 |
-| ff_cold | 593.2 | 80.4 | 75.6 (FAIL) | 12.8 | 13.2 |
-| r10 | 979.4 | 82.9 | 79.9 (FAIL) | 4.6 | 2.8 |
+| ss_hot | 1351.5 (FAIL) | 89.1 | 88.7 | 26.4 (FAIL) | 6.6 |
+| ff_cold | 593.2 | 80.4 | 87.8 | 8.7 | 13.2 |
+| r10 | 979.4 | 82.9 | 88.1 | 7.0 | 2.8 |
 | limit | <= 1200 at ss_hot | >= 80 | >= 80 | <= 25 | <= 15 |
