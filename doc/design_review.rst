@@ -267,10 +267,12 @@ stand in ``signoff/pending`` as ``full_scale_range`` and ``standby``.
        sets the schematic's MIMs to the same size, so the extraction matches and the benches
        simulate the slip instead of stopping at the match. ``swapped_msb_outputs`` is
        regenerated against the instance lines of latch_drv_msb and latch_drv_lsb.
-     - Both faults of ``signoff/tansy.toml`` in the clean-clone run. Before it, the patched copy
-       read ``sfdr_nyq_dbc`` 50.2, 47.2 and 49.0 dBc at tt, ss_hot and ss_cold with the LSB
-       currents 302, 493 and 360 ps late (``signoff sim`` of the model command, extracted core,
-       no mismatch), so the row fails at the slow corners.
+     - Both faults of ``signoff/tansy.toml`` in the clean-clone run of b71ef55:
+       ``lsb_slave_load`` took ``sfdr_nyquist`` to 45.61 dBc at ss_hot (6 of its 8 values below
+       50 dBc), ``swapped_msb_outputs`` read 20.95 LSB on ``function_tt``. Before it, the patched
+       copy with the LSB share at 5.0 um^2 read ``sfdr_nyq_dbc`` 46.0 and 49.0 dBc at ss_hot and
+       tt with the LSB currents 611 and 374 ps late (``signoff sim`` of the model command,
+       extracted core, no mismatch).
    * - R20
      - Magic writes one device a finger: steer_msb's cascode alone is 16 fingers and latch_drv
        holds 34, so the drawn core could add 35 to 40 % to every time point.
@@ -279,8 +281,9 @@ stand in ``signoff/pending`` as ``full_scale_range`` and ``standby``.
        latch device as one finger; one extracted steer_msb and latch_drv were timed on a dnl
        slice before the rest was closed.
      - The slice record in ``doc/runs/wall_times.md``: 1,420 devices against 1,345, 0.4 to
-       4.7 % more time a point. The clean-clone run's wall time and core-minutes are recorded
-       there too.
+       4.7 % more time a point. The clean-clone runs with the drawn core took 61 minutes and
+       371.5 core-minutes (b71ef55, on a shared machine) against the caps of 80 and 450; both
+       are recorded there.
    * - R21
      - At IBIAS 125.5 uA both bias drops halve: DREF falls to about 0.66 to 0.71 V against its
        floor of V_ov + 0.2 V, and VLO rises to about VDDA - 0.4 V, where the off switch
@@ -307,5 +310,6 @@ stand in ``signoff/pending`` as ``full_scale_range`` and ``standby``.
        crossing, the SDC renewed through its test, and the flow rerun.
      - ``make latch-timing`` on the extracted latch (``doc/runs/latch_timing.md``): with the
        first drawn master the setup at the level-shift crossing grew from 327 to 722 ps;
-       the master's pull-downs went from 6 to 8 um. The SDC and the flow figures are in
-       ``doc/runs/flow.md``.
+       the master's pull-downs went from 6 to 8 um, for 562 ps at ss_hot and 545 ps at the
+       crossing. The SDC asks the lines 1012 ps before the CLK fall, and the rerun flow reads
+       setup slack 0.0725 ns slow and 0.5525 ns fast (``doc/runs/flow.md``).

@@ -37,9 +37,9 @@ the code.
 
 ## Using the DAC
 
-Figures in this guide come from the clean-clone run of `.ci/run` of commit fbc8935 on 2026-12-23
-(transistors with the extracted array, unless a figure names another source). Other figures name
-their own runs.
+Figures in this guide come from the clean-clone run of `.ci/run` of commit b405f93 on 2026-12-24
+(transistors with the extracted array and switching core, unless a figure names another source).
+Other figures name their own runs.
 
 ### Supplies
 
@@ -65,7 +65,7 @@ low, IBIAS is held below VDDA.
 Raise EN with CLK running. EN low turns the bias off and resets the logic at once. The logic
 leaves reset on the second CLK rise after EN rises, and until then it holds code 0, which steers
 the whole current into OUTN. The bias starts when EN rises. The output is within 0.5 LSB of its
-code (200), and stays there, 411 ns (ff_cold) to 504 ns (ss_hot) after EN rises, against the
+code (200), and stays there, 403 ns (ff_cold) to 492 ns (ss_hot) after EN rises, against the
 limit of 1000 ns (row enable_start). VBN settles into the 42 pF of unit gates with a time constant
 of about 55 ns, and that sets the start-up (startup deck at tt with VBN saved, `signoff sim`,
 2026-12-23, transistors with the extracted array).
@@ -79,10 +79,10 @@ edges through 50 ohm.
 
 The registers pass the code to the switch latches, which take it on the CLK fall after the next
 CLK rise. The latency is therefore 1.5 clock periods (6 ns at 250 MS/s) from the sampling rise to
-the CLK fall that moves the switches. The MSB currents move 598 ps (ff_cold) to 1305 ps (ss_hot)
-after that fall, and the LSB currents within -15 to +15 ps of them (the model command's switching
-deck, transistors). The output settles within 0.5 LSB 2.014 ns after the fall at ss_hot, just
-outside the 2 ns stretch row (settling).
+the CLK fall that moves the switches. The MSB currents move 604 ps (ff_cold) to 1335 ps (ss_hot)
+after that fall, and the LSB currents within -10 to +2 ps of them (the model command's switching
+deck, transistors with the extracted core). The output settles within 0.5 LSB 2.029 ns after the
+fall at ss_hot, just outside the 2 ns stretch row (settling).
 
 ### Output network
 
@@ -185,12 +185,18 @@ SIGNOFF PASS src_array: 6 passed; not applicable: lef, rebuilt, goals
 ```
 <!-- results: end -->
 
-The glitch bench also reads the dip of the switches' common-source node (16.96 to 19.89 mV against
-the plan's 100 mV), the least cascode V_DS (0.41 V at ss_hot, 0.51 to 1.29 V elsewhere) and the
-time constant of the tail after the 127-to-128 step (75 to 129 ps). The settle bench reads 24.6 mV
-of VLO ripple at ss_hot with codes 0 and 255 every period (plan: 30 mV). The INL of the dnl record
-is 0.029 to 0.046 LSB at every corner and sample; the inl row stands on the model, whose 1000 draws
-give 0.068 to 0.114 LSB at the 99th percentile.
+The glitch bench also reads the dip of the switches' common-source node (21.9 to 44.2 mV against
+the plan's 100 mV) and its rise while both switches conduct (48.7 to 78.5 mV), the least cascode
+V_DS (0.42 V at ss_hot, 0.53 to 1.29 V elsewhere) and the time constant of the tail after the
+127-to-128 step (85 to 162 ps). The settle bench reads 37.6 mV of VLO ripple at ss_hot with codes
+0 and 255 every period, above the plan's 30 mV. The INL of the dnl record is 0.029 to 0.046 LSB at
+every corner and sample; the inl row stands on the model, whose 1000 draws give 0.068 to 0.113 LSB
+at the 99th percentile.
+
+With the switching core drawn, the largest circuit spur near fs/10 (the spectrum less the ideal
+record's) is -74.6 to -85.0 dBc, well below the plan's -65 dBc, but the model no longer tracks it
+within the 3 dB of its goal at ss_hot and ff_cold (8.0 and 3.9 dB). That goal is listed
+as open in signoff/pending. The locked row model_agreement, on the SFDR itself, is met.
 
 The SFDR near fs/10 is read from the continuous differential output over 128 clock periods, with
 spurs from DC to fs/2 and the zero-order hold's droop included. The record is a 13-cycle tone at
@@ -206,15 +212,15 @@ transistors with the extracted array). The power row is judged at tt, limit 35 m
 
 | supply | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| VDDA (sources, switches, latches, bias) | 21.16 mW | 18.41 mW | 18.55 mW | 24.07 mW |
-| VDD (pin buffers, line drivers, level shifters) | 0.12 mW | 0.09 mW | 0.09 mW | 0.15 mW |
-| total, row power | 21.28 mW | 18.50 mW | 18.64 mW | 24.22 mW |
-| routed logic on VDD, OpenROAD estimate | 0.92 mW | | | |
+| VDDA (sources, switches, latches, bias) | 21.48 mW | 18.80 mW | 18.68 mW | 24.44 mW |
+| VDD (pin buffers, line drivers, level shifters) | 0.15 mW | 0.12 mW | 0.12 mW | 0.20 mW |
+| total, row power | 21.63 mW | 18.91 mW | 18.79 mW | 24.64 mW |
+| routed logic on VDD, OpenROAD estimate | 0.93 mW | | | |
 
 The logic draws no simulated current in d_cosim, so its power is the flow's estimate at the
 typical Liberty corner with the activity of the k = 13 tone (row logic_power, limit 2 mW, flow run
 of the same clean-clone run). The goal total_power_mw adds the power row and the logic's power,
-22.2 mW at tt against 35 mW. Of the VDDA power, the bias and the VLO follower take 1.95 mW at tt
+22.6 mW at tt against 35 mW. Of the VDDA power, the bias and the VLO follower take 1.95 mW at tt
 with IBIAS included (current path block bench, schematic, 2026-12-23). The figures at the other
 corners are printed by the bench and not judged.
 
@@ -244,10 +250,10 @@ doc/runs/switching_core.md.
 ## Typical curves
 
 The plotting script of the datasheet (`make plots`) draws these curves from the run folders of
-the clean-clone run of commit fbc8935, and each curve names in its title the run, the corner and
+the clean-clone run of commit b405f93, and each curve names in its title the run, the corner and
 the netlist it comes from. The layouts are drawn from the GDS of the unit array, the steering
 cells and the switch driver (`make layout-plot`, `make steer-plot`, `make latch-plot`) and from
-the routed logic of the flow (`make flow-plot`, flow run of 2026-12-23).
+the routed logic of the flow (`make flow-plot`, flow run of 2026-12-24).
 
 ![Transfer, DNL and INL at tt, sample 1](plots/dnl_tt.png)
 
@@ -293,7 +299,7 @@ noise (about -50 dBFS over the Nyquist band) the circuit noise is about 29 dB lo
 limit on the converter.
 
 Figures: `make noise` on 2026-12-23, corners tt and ss_hot, transistor schematics with src_array
-extracted (C only). A second run on the same day, with the larger dummy load on the LSB slaves,
+extracted (C only), before the switching core was drawn; it has not been run with the drawn core. A second run on the same day, with the larger dummy load on the LSB slaves,
 gave the same record to every printed digit. The kit's rppd was checked to read 4kT/R in `.noise` (ratio 1.0000 at both
 corners), and no generator of either run read negative or nan noise.
 

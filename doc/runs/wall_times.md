@@ -219,6 +219,35 @@ was not taken, for three reasons:
   resolved. With Newton and stepping tried first, the same ramp left an operating point of all
   zeros and the run stopped.
 
+## Clean-clone run of commit b71ef55 (the drawn switching core)
+
+`.ci/run` on a fresh clone of commit b71ef55 beside ../shared, with an empty HOME, on 2026-12-24 on
+this 8-core machine: exit 1 after 3652 s (61 minutes), within the 80-minute cap. The latch timing
+(two runs at once) shared the machine for its first 20 minutes and three pairs of sfdr runs for
+its last 15, so its figures read high. The four block configurations (src_array, steer_msb,
+steer_lsb, latch_drv) ended SIGNOFF PASS; tansy met 20 of 20 spec items and caught all four faults,
+but failed the goal on the circuit spur gap (8.10 dB at ss_hot), which is now listed in
+`signoff/pending`. The 80 runs summed 371.5 core-minutes, within the 450-minute cap:
+
+| bench | core-minutes |
+|---|---|
+| dnl (8 runs) | 181.5 |
+| startup (4) | 63.3 |
+| sfdr (4) | 48.9 |
+| lsb_slave_load fault (8 model runs) | 19.7 |
+| model (8) | 17.4 |
+| convert (4) | 14.6 |
+| glitch (4) | 12.1 |
+| crossing of latch_drv (4) | 4.8 |
+| settle, blk_vdda_ramp, flow, swapped_msb_outputs | 8.1 |
+| DRC, LVS, extraction and the rest | 1.1 |
+| all | 371.5 |
+
+Against the run of fbc8935 (297.2 core-minutes on an idle machine), dnl took 181.5 against 137.4
+and startup 63.3 against 63.4. The dnl slice above put the drawn core's own cost at under 5 %, so
+most of the difference is the shared machine. The run of b405f93 below was made with nothing else
+on the machine.
+
 ## Clean-clone run of commit 4aa28cb (failed)
 
 `.ci/run` on a fresh clone of commit 4aa28cb (clk_drv with 40 um level-shift pull-downs), empty
