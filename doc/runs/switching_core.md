@@ -21,9 +21,9 @@ driver variants share one footprint and their pin positions, so that each stacks
 
 ## Output impedance of the steering cells
 
-`signoff run signoff/steer_msb.toml` and `steer_lsb.toml` on 2026-12-24, bench zout, before the
-bias's reference cascode took four fingers like the MSB cell's (the clean-clone run repeats it
-after). The schematic column is the same deck on the schematic cell (`signoff sim --schematic`).
+`signoff run signoff/steer_msb.toml` and `steer_lsb.toml` on 2026-12-24, bench zout; the
+clean-clone run of b405f93, with the bias's reference cascode at four fingers like the MSB cell's,
+reads the same figures. The schematic column is the same deck on the schematic cell (`signoff sim --schematic`).
 
 | corner | steer_msb extracted (kohm) | steer_msb schematic (kohm) | steer_lsb extracted (kohm) | steer_lsb schematic (kohm) |
 |---|---|---|---|---|

@@ -219,6 +219,33 @@ was not taken, for three reasons:
   resolved. With Newton and stepping tried first, the same ramp left an operating point of all
   zeros and the run stopped.
 
+## Clean-clone run of commit b405f93
+
+`.ci/run` on a fresh clone of commit b405f93 beside ../shared, with an empty HOME, on 2026-12-24 on
+this 8-core machine with no other simulations on it: exit 0 after 3178 s (53 minutes), within the
+80-minute cap. src_array, steer_msb, steer_lsb and latch_drv ended SIGNOFF PASS; tansy ended
+SIGNOFF OPEN with 20 of 20 spec items and all four faults caught, open only on the circuit spur
+gap listed in `signoff/pending`. The 80 runs summed 314.1 core-minutes, within the 450-minute cap
+and above the aim of 190 (pending row ci_time):
+
+| bench | core-minutes |
+|---|---|
+| dnl (8 runs) | 145.3 |
+| sfdr (4) | 49.6 |
+| startup (4) | 48.8 |
+| lsb_slave_load fault (8 model runs) | 20.1 |
+| glitch (4) | 13.2 |
+| model (8) | 13.2 |
+| convert (4) | 10.4 |
+| crossing of latch_drv (4) | 3.9 |
+| settle, blk_vdda_ramp, flow, swapped_msb_outputs | 9.1 |
+| DRC, LVS, extraction and the rest | 0.5 |
+| all | 314.1 |
+
+Against the run of fbc8935 (297.2 core-minutes, schematic switching core), the drawn core added
+5.7 % in all: dnl 145.3 against 137.4, the fault's model runs 20.1 against 10.5 (eight runs of the
+extracted core's switching deck), and the latch_drv configuration 4 core-minutes.
+
 ## Clean-clone run of commit b71ef55 (the drawn switching core)
 
 `.ci/run` on a fresh clone of commit b71ef55 beside ../shared, with an empty HOME, on 2026-12-24 on
@@ -245,7 +272,7 @@ but failed the goal on the circuit spur gap (8.10 dB at ss_hot), which is now li
 
 Against the run of fbc8935 (297.2 core-minutes on an idle machine), dnl took 181.5 against 137.4
 and startup 63.3 against 63.4. The dnl slice above put the drawn core's own cost at under 5 %, so
-most of the difference is the shared machine. The run of b405f93 below was made with nothing else
+most of the difference is the shared machine. The run of b405f93 above was made with nothing else
 on the machine.
 
 ## Clean-clone run of commit 4aa28cb (failed)
