@@ -113,8 +113,8 @@ XMBP ASB SB VDDA VDDA sg13_hv_pmos w=0.7u l=0.45u ng=1
 * pull-up: 0.107 x 4u = 0.43u
 XMUP GP S VDDA VDDA sg13_hv_pmos w=0.43u l=0.45u ng=1
 XMUN GN SB VDDA VDDA sg13_hv_pmos w=0.43u l=0.45u ng=1
-* pull-down: 2.3x the pull-up, because this slave's heavier load makes its rising node, and so
-* the falling gate, start later than the MSB's; so sized, it crosses within 4 % of the MSB
+* pull-down: 2.3x the pull-up, set on the crossing bench together with the pre-driver above;
+* the LSB gates cross at 86.9 to 88.5 % of the swing at the four corners
 XMDP GP AS VLO VDDA sg13_hv_pmos w=1u l=0.45u ng=1
 XMDN GN ASB VLO VDDA sg13_hv_pmos w=1u l=0.45u ng=1
 .ends latch_drv_lsb
