@@ -6,7 +6,7 @@ PLOTS_RUN ?= signoff run in $(PLOTS_ROOT)
 RESULTS_ROOT ?= .
 PLOTS_PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,$(PYTHON))
 
-.PHONY: noise plots results supply-rejection
+.PHONY: noise plots results supply-rejection full-scale-sweep
 
 # .noise of the current path at code 128, one corner a run, outside CI
 noise: build/gds/src_array.gds
@@ -34,3 +34,10 @@ supply-rejection: $(GDS)
 	$(PYTHON) benches/supply_rejection.py record \
 	  $(foreach corner,$(SUPPLY_CORNERS),$(corner)=build/supply/$(corner)/spec/supply_rejection/$(corner)_sample_1) \
 	  --out doc/runs/supply_rejection.md --command "make supply-rejection SUPPLY_CORNERS=\"$(SUPPLY_CORNERS)\""
+
+# full scale against IBIAS at tt from the convert deck, outside CI
+FS_SWEEP_IBIAS ?= 125.5u,150u,175u,200u,225u,251u
+full-scale-sweep: build
+	signoff sim signoff/tansy.toml convert --corner tt --samples 0 --at ibias=$(FS_SWEEP_IBIAS) -j 2 --out build/fs_sweep
+	$(PYTHON) benches/full_scale_sweep.py build/fs_sweep/spec/convert --out doc/runs/full_scale_range.md \
+	  --png doc/plots/full_scale_tt.png --command "make full-scale-sweep"

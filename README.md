@@ -193,6 +193,7 @@ Other targets, outside CI:
 | `make logic-bench`, `make model-run`, `make flow` | the logic bench and reset test, the model command at `CORNER`, and the routed flow of the logic (`flow-plot` also draws it) |
 | `make noise` | the `.noise` estimate of the output at code 128, tt and ss_hot, written to `doc/runs/noise.md` |
 | `make supply-rejection` | the `.ac` supply rejection estimate from VDDA and VDD at codes 0, 128 and 255 (SUPPLY_CORNERS, tt by default), written to `doc/runs/supply_rejection.md` |
+| `make full-scale-sweep` | the convert deck at tt with IBIAS from 125.5 to 251 uA (FS_SWEEP_IBIAS), written to `doc/runs/full_scale_range.md` and `doc/plots/full_scale_tt.png` |
 | `make plots PLOTS_ROOT=DIR PLOTS_RUN=TEXT` | the datasheet's curves from the run folders of one `signoff run` |
 | `make results PLOTS_ROOT=DIR PLOTS_RUN=TEXT` | the datasheet's results table from the reports of that run, which must hold a report of every configuration in `signoff/` |
 
