@@ -1,6 +1,7 @@
 """tansy logic bench and reset test in Icarus"""
 
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -11,15 +12,18 @@ sys.path.insert(0, str(ROOT))
 
 from meas.run import print_figures, work_folder  # noqa: E402
 
-RTL = [ROOT / "rtl/tansy_logic.sv", ROOT / "rtl/dec4to15.sv"]
+GATE_MODEL = ROOT / "rtl/sim/sg13g2_lgcp_1.sv"
+RTL = [ROOT / "rtl/tansy_logic.sv", ROOT / "rtl/dec4to15.sv", GATE_MODEL]
+KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 MODEL = ROOT / "model/tansy_model.sv"
 TESTS = ROOT / "tests/logic"
 ORDER_RECORD = ROOT / "doc/runs/q2_order.txt"
 # EN low and high, ns after a CLK rise: each phase of the period, clear of the clock edges
 RESET_PHASES = [(0.3, 2.3), (1.7, 3.7), (2.3, 0.3), (3.7, 1.7)]
 # checks that the stimuli make; fewer means a run stopped early
-LEAST_LOGIC_CHECKS = 2400
+LEAST_LOGIC_CHECKS = 4400
 LEAST_RESET_CHECKS = 280
+GATE_STEPS = 4000
 
 
 class BenchError(RuntimeError):
@@ -78,6 +82,32 @@ def reset_result(text):
     return unknown
 
 
+def gate_trace(text):
+    """CLK, GATE and GCLK after each step of the clock gate bench; a short run raises."""
+    if not re.search(r"^gate: done$", text, re.MULTILINE):
+        raise BenchError("clock gate bench did not finish")
+    trace = re.findall(r"^gate: ([01xz]) ([01xz]) ([01xz])$", text, re.MULTILINE)
+    if len(trace) != GATE_STEPS:
+        raise BenchError(f"clock gate bench printed {len(trace)} steps, not {GATE_STEPS}")
+    return trace
+
+
+def gate_mismatches(work, model=GATE_MODEL):
+    """Steps at which the simulation model of the clock gate and the kit's own cell model part."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root or not Path(pdk_root, KIT_CELLS, "sg13g2_stdcell.v").is_file():
+        raise BenchError("PDK_ROOT does not hold the kit's cell models")
+    cells = Path(pdk_root, KIT_CELLS)
+    traces = {}
+    for name, sources in (("model", [str(model)]),
+                          ("kit", ["-l", str(cells / "sg13g2_stdcell.v"), "-l", str(cells / "sg13g2_udp.v")])):
+        target = work / f"tb_clock_gate_{name}.vvp"
+        run(["iverilog", "-g2012", "-s", "tb_clock_gate", "-o", str(target), str(TESTS / "tb_clock_gate.sv"),
+             *sources], work / f"tb_clock_gate_{name}_compile.log")
+        traces[name] = gate_trace(run(["vvp", "-n", str(target)], work / f"tb_clock_gate_{name}.log"))
+    return sum(ours != kit for ours, kit in zip(traces["model"], traces["kit"]))
+
+
 def compile_bench(top, models, work):
     """Compile the logic, the models and tests/logic/TOP.sv into work/TOP.vvp."""
     target = work / f"{top}.vvp"
@@ -95,11 +125,15 @@ def bench(work):
     order_file = work / "order.txt"
     order_file.write_text("\n".join(map(str, q2_order(ORDER_RECORD.read_text()))) + "\n")
 
+    # Check the clock gate's simulation model against the kit's cell model
+    mismatches = gate_mismatches(work)
+    print(f"logic: clock gate model against the kit's, {mismatches} of {GATE_STEPS} steps differ", flush=True)
+
     # Run the self-checking bench around the model
     print("logic: compiling the logic bench", flush=True)
     bench_file = compile_bench("tb_logic", [MODEL], work)
     text = run(["vvp", "-n", str(bench_file), f"+order={order_file}"], work / "tb_logic.log")
-    failures = logic_result(text)
+    failures = logic_result(text) + mismatches
     print(f"logic: bench done, {failures} failures", flush=True)
 
     # Run the reset test with EN moving at each phase of the period

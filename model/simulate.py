@@ -9,7 +9,8 @@ import numpy as np
 from meas.record import RecordError, header_float, read_codes
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["rtl/dec4to15.sv", "rtl/tansy_logic.sv", "model/tansy_model.sv", "model/tansy_model_bench.sv"]
+SOURCES = ["rtl/dec4to15.sv", "rtl/tansy_logic.sv", "rtl/sim/sg13g2_lgcp_1.sv", "model/tansy_model.sv",
+           "model/tansy_model_bench.sv"]
 STIMULI = ROOT / "build" / "stimuli"
 FAILED = re.compile(r"FATAL|ERROR|error:|unable|cannot", re.IGNORECASE)
 

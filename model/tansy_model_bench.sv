@@ -21,7 +21,7 @@ module tansy_model_bench;
   logic [29:0] logic_out;
   logic [29:0] decoded [0:255];
 
-  tansy_logic logic_block (.in_vec({1'b1, logic_clk, logic_data}), .out_vec(logic_out));
+  tansy_logic logic_block (.in_vec({1'b0, 1'b1, logic_clk, logic_data}), .out_vec(logic_out));
 
   task automatic decode_codes;
     repeat (3) begin

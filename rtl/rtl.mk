@@ -1,6 +1,7 @@
 # Logic build, included by the Makefile
 
-RTL_SOURCES := $(sort $(wildcard rtl/*.sv))
+# rtl/sim holds simulation models of the kit cells that the logic instantiates
+RTL_SOURCES := $(sort $(wildcard rtl/*.sv)) $(sort $(wildcard rtl/sim/*.sv))
 RTL_HEADERS := rtl/q2_map.svh
 IVERILOG ?= iverilog
 VVP ?= vvp

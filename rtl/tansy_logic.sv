@@ -2,17 +2,17 @@
 `timescale 1ns / 1ps
 
 module tansy_logic (
-    input  logic [9:0]  in_vec,   // {en, clk, d[7:0]}
+    input  logic [10:0] in_vec,   // {fmt, en, clk, d[7:0]}
     output logic [29:0] out_vec   // {tm[14:0], tl[14:0]}
 );
 
 `include "q2_map.svh"
 
-  logic       clk, en;
+  logic       clk, en, fmt;
   logic [7:0] data_in;
-  assign {en, clk, data_in} = in_vec;
+  assign {fmt, en, clk, data_in} = in_vec;
 
-  // reset synchroniser: asserts with en low, releases on the second clk rise
+  // reset synchroniser on the free clock: asserts with en low, releases on the second clk rise
   logic [1:0] enable_sync;
   logic       reset_n;
   always_ff @(posedge clk or negedge en) begin
@@ -21,11 +21,18 @@ module tansy_logic (
   end
   assign reset_n = enable_sync[1];
 
-  // input register
+  // standby clock gate
+  // The kit's latch-based gate opens only while clk is low, so the release at a clk rise
+  // gives its first full pulse one rise later, and a fall of en never cuts a pulse short.
+  logic gated_clk;
+  sg13g2_lgcp_1 clock_gate (.GCLK(gated_clk), .CLK(clk), .GATE(reset_n));
+
+  // input register, FMT with D
+  // Two's complement enters as offset binary: the sign bit is inverted ahead of the register.
   logic [7:0] code;
-  always_ff @(posedge clk or negedge reset_n) begin
+  always_ff @(posedge gated_clk or negedge reset_n) begin
     if (!reset_n) code <= '0;
-    else          code <= data_in;
+    else          code <= {data_in[7] ^ fmt, data_in[6:0]};
   end
 
   // thermometer decoders
@@ -44,7 +51,7 @@ module tansy_logic (
 
   // output register
   logic [14:0] msb_lines, lsb_lines;
-  always_ff @(posedge clk or negedge reset_n) begin
+  always_ff @(posedge gated_clk or negedge reset_n) begin
     if (!reset_n) begin
       msb_lines <= '0;
       lsb_lines <= '0;

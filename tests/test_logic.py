@@ -25,8 +25,8 @@ def test_q2_order_short_or_repeated_fails(broken):
 
 
 def test_logic_result():
-    assert logic.logic_result("logic: 2462 checks, 0 failures\n") == 0
-    assert logic.logic_result("logic: 2462 checks, 56 failures\n") == 56
+    assert logic.logic_result("logic: 4523 checks, 0 failures\n") == 0
+    assert logic.logic_result("logic: 4523 checks, 56 failures\n") == 56
     for broken in ("logic: 12 checks, 0 failures\n", "logic: bench done\n", ""):
         with pytest.raises(logic.BenchError):
             logic.logic_result(broken)
@@ -38,6 +38,23 @@ def test_reset_result():
                    "reset: 20 checks, 0 unknown, 360 unknown before reset\n", ""):
         with pytest.raises(logic.BenchError):
             logic.reset_result(broken)
+
+
+def test_gate_trace():
+    text = "gate: 1 0 1\n" * (logic.GATE_STEPS - 1) + "gate: x 1 x\ngate: done\n"
+    trace = logic.gate_trace(text)
+    assert trace[0] == ("1", "0", "1") and trace[-1] == ("x", "1", "x")
+    for broken in (text.replace("gate: done\n", ""), text.replace("gate: 1 0 1\n", "", 1), ""):
+        with pytest.raises(logic.BenchError):
+            logic.gate_trace(broken)
+
+
+def test_gate_model_open_while_clk_is_high_parts_from_the_kit(tmp_path):
+    model = (ROOT / "rtl/sim/sg13g2_lgcp_1.sv").read_text()
+    broken = model.replace("clk_inverted === 1'b1", "clk_inverted === 1'b0")
+    assert broken != model
+    (tmp_path / "gate.sv").write_text(broken)
+    assert logic.gate_mismatches(tmp_path, tmp_path / "gate.sv") > 100
 
 
 def test_clean_logic_passes(tmp_path):

@@ -11,11 +11,12 @@ module tb_logic;
 
   logic        clk = 1'b0;
   logic        en = 1'bx;
+  logic        fmt = 1'b0;
   logic [7:0]  data = 8'bx;
   logic [29:0] out_vec;
   real         v_outp, v_outn, i_diff;
 
-  tansy_logic dut (.in_vec({en, clk, data}), .out_vec(out_vec));
+  tansy_logic dut (.in_vec({fmt, en, clk, data}), .out_vec(out_vec));
   tansy_model model (.clk(clk), .en(en), .tm(out_vec[29:15]), .tl(out_vec[14:0]),
                      .v_outp(v_outp), .v_outn(v_outn), .i_diff(i_diff));
 
@@ -58,6 +59,11 @@ module tb_logic;
     return sum;
   endfunction
 
+  // Offset-binary code of an input word: two's complement is shifted up by half the range
+  function automatic logic [7:0] offset_of(input logic [7:0] value, input logic format);
+    return format ? 8'($signed(value) + 128) : value;
+  endfunction
+
   // Reference pipeline: input register, output register, switches
   logic [7:0] reference_code = 8'd0;
   logic [7:0] reference_lines = 8'd0;
@@ -71,7 +77,7 @@ module tb_logic;
     end else begin
       // reset releases on the second rise after EN rises; the third samples D
       reference_lines <= (rises_enabled >= 2) ? reference_code : 8'd0;
-      reference_code <= (rises_enabled >= 2) ? data : 8'd0;
+      reference_code <= (rises_enabled >= 2) ? offset_of(data, fmt) : 8'd0;
       rises_enabled <= rises_enabled + 1;
     end
   end
@@ -88,6 +94,18 @@ module tb_logic;
     failures++;
     if (failures <= 20) $display("logic: FAIL at %0.3f ns: %0s", $realtime, what);
   endtask
+
+  // Clock gate: past the EN fall no gated clock rise and no register change until EN rises
+  realtime en_fell_at = 0.0;
+  int      gated_rises = 0;
+  always @(negedge en) en_fell_at = $realtime;
+  always @(posedge dut.gated_clk) begin
+    gated_rises++;
+    if (en === 1'b0) fail("the gated clock rose with EN low");
+  end
+  always @(dut.code or dut.msb_lines or dut.lsb_lines or dut.enable_sync) begin
+    if (en === 1'b0 && $realtime > en_fell_at) fail("a register moved with EN low");
+  end
 
   // Check the lines before each CLK fall, and the current before and after it
   task automatic check_current(input string when);
@@ -126,7 +144,7 @@ module tb_logic;
   // Drop EN after one rise and raise it after another while codes run
   task automatic break_enable(input realtime low_at, input int periods, input realtime high_at);
     fork
-      for (int n = 0; n < 24; n++) code(8'($random(seed)));
+      for (int n = 0; n < 24; n++) code_with_format(n == 2 ? ~fmt : fmt, 8'($random(seed)));
       begin
         enable_at(1'b0, low_at);
         repeat (periods) @(posedge clk);
@@ -150,33 +168,51 @@ module tb_logic;
     en = 1'b1;
     repeat (3) code(8'd0);
 
-    // Every code up and down
-    $display("logic: every code, 0 to 255 and back");
+    // Every code up and down in offset binary, then in two's complement
+    $display("logic: every code, 0 to 255 and back, offset binary");
     for (int value = 0; value < 256; value++) code(8'(value));
     for (int value = 255; value >= 0; value--) code(8'(value));
+    $display("logic: every code, -128 to 127 and back, two's complement");
+    for (int value = -128; value < 128; value++) code_with_format(1'b1, 8'(value));
+    for (int value = 127; value >= -128; value--) code_with_format(1'b1, 8'(value));
 
-    // Each nibble carry both ways, and full-scale steps
-    $display("logic: carries and full-scale steps");
-    for (int m = 0; m < 15; m++) begin
-      code(8'(16 * m + 15));
-      code(8'(16 * m + 16));
-      code(8'(16 * m + 15));
-    end
-    repeat (3) begin
-      code(8'd0);
-      code(8'd255);
+    // Each nibble carry both ways, and full-scale steps, in both formats
+    for (int format = 0; format < 2; format++) begin
+      $display("logic: carries and full-scale steps, FMT %0d", format);
+      for (int m = 0; m < 15; m++) begin
+        code_with_format(1'(format), 8'(16 * m + 15 - 128 * format));
+        code_with_format(1'(format), 8'(16 * m + 16 - 128 * format));
+        code_with_format(1'(format), 8'(16 * m + 15 - 128 * format));
+      end
+      repeat (3) begin
+        code_with_format(1'(format), 8'(-128 * format));
+        code_with_format(1'(format), 8'(255 - 128 * format));
+      end
     end
 
-    // EN falls while CLK is high and rises while CLK is low, then the reverse
+    // FMT changes with D held, so the sample at the change is 16 or 144 and nothing between
+    $display("logic: format changes mid-stream");
+    repeat (3) code_with_format(1'b0, 8'h10);
+    repeat (3) code_with_format(1'b1, 8'h10);
+    repeat (3) code_with_format(1'b0, 8'h10);
+    for (int n = 0; n < 64; n++) code_with_format(1'(n % 2), 8'($random(seed)));
+
+    // EN falls while CLK is high and rises while CLK is low, then the reverse, in both formats
     $display("logic: EN falling and rising mid-stream");
+    code_with_format(1'b0, 8'd0);
     break_enable(0.9, 3, 2.7);
     break_enable(3.1, 2, 1.3);
+    code_with_format(1'b1, 8'd0);
+    break_enable(0.9, 3, 2.7);
+    break_enable(3.1, 2, 1.3);
+    code_with_format(1'b0, 8'd0);
 
     // Random codes
     $display("logic: 200 random codes");
     for (int n = 0; n < 200; n++) code(8'($random(seed)));
     repeat (3) code(8'd128);
 
+    if (gated_rises < 1000) fail($sformatf("the gated clock rose %0d times", gated_rises));
     $display("logic: %0d checks, %0d failures", checks, failures);
     $finish(0);
   end

@@ -7,12 +7,13 @@ module tb_reset;
 
   logic        clk = 1'b0;
   logic        en = 1'bx;
+  logic        fmt = 1'bx;
   logic [7:0]  data = 8'bx;
   logic [29:0] out_vec;
   bit          reset_seen = 1'b0;
   int          checks = 0, unknown = 0, unknown_before = 0;
 
-  tansy_logic dut (.in_vec({en, clk, data}), .out_vec(out_vec));
+  tansy_logic dut (.in_vec({fmt, en, clk, data}), .out_vec(out_vec));
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -46,7 +47,7 @@ module tb_reset;
     // Leave every register unknown for two periods with the clock running
     repeat (2) @(posedge clk);
 
-    // Pull EN low with D unknown, then raise it
+    // Pull EN low with D and FMT unknown, then raise it
     #(low_at);
     en = 1'b0;
     reset_seen = 1'b1;
@@ -55,17 +56,18 @@ module tb_reset;
     #(high_at);
     en = 1'b1;
     data = 8'd0;
+    fmt = 1'b0;
     $display("reset: EN high at %0.3f ns", $realtime);
 
-    // Run codes, drop EN for two periods, and run again
-    for (int n = 0; n < 16; n++) code(8'($random(seed)));
+    // Run codes in both formats, drop EN for two periods, and run again
+    for (int n = 0; n < 16; n++) code_with_format(1'(n / 4), 8'($random(seed)));
     @(posedge clk);
     #(high_at);
     en = 1'b0;
     repeat (2) @(posedge clk);
     #(low_at);
     en = 1'b1;
-    for (int n = 0; n < 16; n++) code(8'($random(seed)));
+    for (int n = 0; n < 16; n++) code_with_format(1'(n % 3 == 0), 8'($random(seed)));
 
     $display("reset: %0d checks, %0d unknown, %0d unknown before reset", checks, unknown, unknown_before);
     $finish(0);
