@@ -5,7 +5,7 @@ CONFIG := signoff/tansy.toml
 CORNER ?= tt
 BENCHES_TT := dnl sfdr startup convert glitch settle blk_vdda_ramp
 
-.PHONY: all build tables stimuli test unit signoff table blocks cost clean
+.PHONY: all build tables stimuli test unit signoff table blocks convert-twos cost clean
 
 all: build table
 
@@ -64,6 +64,10 @@ blocks: build
 	signoff sim benches/blocks.toml blk_current --corner tt,ss_hot,ss_cold,ff_cold --samples 0
 	signoff sim benches/blocks.toml blk_bias_start --corner tt,ss_hot,ss_cold,ff_cold --samples 0
 	signoff sim benches/blocks.toml blk_vdda_ramp --corner tt,ss_hot,ss_cold,ff_cold --samples 0
+
+# two's complement conversion with FMT high, outside CI
+convert-twos: logic stimuli
+	signoff sim benches/blocks.toml convert_twos --corner $(CORNER) --samples 0
 
 # the venv stays, so that make clean build does not install the packages again
 clean:

@@ -17,8 +17,13 @@ VTERM vdda vterm 0
 COUTP outp 0 2p
 COUTN outn 0 2p
 
+* offset binary: FMT held low through a source impedance, as the stimulus drives D
+* A bench that converts two's complement sets VFMT to vdd with alter.
+VFMT stim_fmt 0 DC 0
+RSRC_FMT stim_fmt fmt 50
+
 * the IP
-xdut d0 d1 d2 d3 d4 d5 d6 d7 clk en ibias outp outn vterm vdd vdda vss tansy
+xdut d0 d1 d2 d3 d4 d5 d6 d7 fmt clk en ibias outp outn vterm vdd vdda vss tansy
 
 * latch states at the operating point
 * A master is opaque while CLK is low at t = 0, and the operating point otherwise finds it at

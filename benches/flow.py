@@ -221,7 +221,7 @@ def flow(work, cores):
     drc_gds = klayout_drc(drc_log)
     drc_router = router_drc((reports / "5_route_drc.rpt").read_text())
 
-    # Run the routed netlist on one period of the tone
+    # Run the routed netlist on one period of the tone, then with EN low and the tone on D
     print("flow: routed netlist on the k = 13 tone", flush=True)
     (work / "tone.codes").write_text("\n".join(map(str, tone((ROOT / "build/stimuli/sfdr13.codes").read_text()))) + "\n")
     cells = Path(pdk_root) / PLATFORM / "libs.ref/sg13g2_stdcell/verilog"
@@ -230,17 +230,21 @@ def flow(work, cores):
          str(cells / "sg13g2_stdcell.v"), str(cells / "sg13g2_udp.v")], work / "iverilog.log", timeout=300)
     activity_result(run(["vvp", "-n", str(work / "activity.vvp"), f"+codes={work / 'tone.codes'}",
                          f"+vcd={work / 'activity.vcd'}"], work / "activity.log", timeout=300))
+    print("flow: routed netlist in standby", flush=True)
+    activity_result(run(["vvp", "-n", str(work / "activity.vvp"), f"+codes={work / 'tone.codes'}",
+                         f"+vcd={work / 'standby.vcd'}", "+standby"], work / "standby.log", timeout=300))
 
     # Time, count and weigh the routed block
     print("flow: timing, violations and power", flush=True)
     env = dict(os.environ, RESULTS_DIR=str(results), WORK_DIR=str(work), VCD_FILE=str(work / "activity.vcd"),
+               STANDBY_VCD_FILE=str(work / "standby.vcd"),
                SDC_FILE=str(ROOT / "flow/tansy_logic.sdc"),
                **{f"{corner.upper()}_LIB": str(platform / "lib" / name) for corner, name in LIBERTY.items()})
     text = run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(ROOT / "flow/report.tcl")],
                work / "report.log", timeout=600, env=env)
     values = report_values(text)
-    if not re.search(r"^unannotated\s+0$", text, re.MULTILINE):
-        raise FlowError("the VCD leaves pins without activity")
+    if len(re.findall(r"^unannotated\s+0$", text, re.MULTILINE)) != 2:
+        raise FlowError("a VCD leaves pins without activity")
 
     figures = {
         "violations": drc_gds + drc_router + values["antenna_nets"] + values["unrouted_nets"],
@@ -249,6 +253,7 @@ def flow(work, cores):
         "setup_fast_ns": values["setup_fast_ns"],
         "hold_fast_ns": values["hold_fast_ns"],
         "logic_power_mw": power_mw((work / "power_typ.json").read_text()),
+        "standby_logic_uw": power_mw((work / "power_standby_typ.json").read_text()) * 1e3,
     }
     print(f"flow: DRC {drc_gds} in the GDS, {drc_router} from the router, {values['antenna_nets']} antenna "
           f"nets, {values['unrouted_nets']} unrouted nets", flush=True)

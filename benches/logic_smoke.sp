@@ -16,8 +16,12 @@ VVTERM vdda vterm 0
 COUTP outp 0 2p
 COUTN outn 0 2p
 
+* offset binary
+VFMT stim_fmt 0 DC 0
+RSRC_FMT stim_fmt fmt 50
+
 * the IP
-xdut d0 d1 d2 d3 d4 d5 d6 d7 clk en ibias outp outn vterm vdd vdda vss tansy
+xdut d0 d1 d2 d3 d4 d5 d6 d7 fmt clk en ibias outp outn vterm vdd vdda vss tansy
 
 .tran 10p {t_stop}
 .save v(xdut.clk_g) v(xdut.tl0_q)

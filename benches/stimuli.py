@@ -46,6 +46,12 @@ class Record:
     first: int
     en_rise: float = 0.0
     en_low: tuple = ()
+    twos: bool = False
+
+    @property
+    def words(self):
+        """Words on D: the codes themselves, or in two's complement for FMT high."""
+        return [code ^ 0x80 for code in self.codes] if self.twos else self.codes
 
     @property
     def t_stop(self):
@@ -83,6 +89,11 @@ def _led(codes, lead=LEAD):
 
 def _convert():
     return Record("convert", _led(_held(CONVERT_CODES, CONVERT_HOLD)), LEAD)
+
+
+def _convert_twos():
+    # the convert record's levels, sent in two's complement
+    return Record("convert_twos", _led(_held(CONVERT_CODES, CONVERT_HOLD)), LEAD, twos=True)
 
 
 def _dnl():
@@ -129,6 +140,7 @@ def _en_cycle():
 
 RECORDS = {
     "convert": _convert,
+    "convert_twos": _convert_twos,
     "dnl": _dnl,
     "sfdr13": lambda: _sfdr(13, PHASE_K13),
     "sfdr53": lambda: _sfdr(53, PHASE_K53),
@@ -173,6 +185,8 @@ def codes_text(rec):
               f"en_rise={rec.en_rise:g} codes={len(rec.codes)}")
     if rec.en_low:
         header += " en_low={:g},{:g}".format(*rec.en_low)
+    if rec.twos:
+        header += " format=twos"
     return "\n".join([header, *(str(code) for code in rec.codes)]) + "\n"
 
 
@@ -199,7 +213,7 @@ def inc_text(rec):
     lines.append(f"RSRC_EN stim_en EN {SOURCE_OHMS}")
     times = [t_data(k) for k in range(len(rec.codes))]
     for bit in range(BITS):
-        levels = [(code >> bit) & 1 for code in rec.codes]
+        levels = [(word >> bit) & 1 for word in rec.words]
         lines += [f"* D{bit}", f"VD{bit} stim_d{bit} 0 PWL("]
         lines += _pwl(_bit_points(levels, times, rec.t_stop)) + ["+ )", f"RSRC_D{bit} stim_d{bit} D{bit} {SOURCE_OHMS}"]
     return "\n".join(lines) + "\n"

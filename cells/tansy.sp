@@ -3,27 +3,30 @@
 * Benches .include cells/tansy_core.sp and this file. The logic is build/rtl/tansy_logic.vvp
 * (make logic), named through $ROOT, which signoff replaces with the project's root.
 * Junction areas: the kit's MOS in the stdcell buffers compute them when as/ad are not given.
-.subckt tansy D0 D1 D2 D3 D4 D5 D6 D7 CLK EN IBIAS OUTP OUTN VTERM VDD VDDA VSS
+.subckt tansy D0 D1 D2 D3 D4 D5 D6 D7 FMT CLK EN IBIAS OUTP OUTN VTERM VDD VDDA VSS
 
 * bridge timing at the corner, chosen from vdd (1.08 slow, 1.2 typical, 1.32 fast)
 * From the routed block (flow bench, doc/runs/flow.md), Liberty corners without derate: the
 * logic's clock port (the CLK pin buffer's output at no load) to the latest of the 30 lines at
 * the block's edge, each line loaded by its routed wire and one sg13g2_buf_2 input:
-*   typ 1.20 V 25 C:   rise 483.2 ps, fall 476.4 ps, transitions (20-80 %) 59.7 / 46.8 ps
-*   slow 1.08 V 125 C: rise 771.9 ps, fall 764.8 ps, transitions 92.5 / 76.8 ps
-*   fast 1.32 V -40 C: rise 314.8 ps, fall 312.8 ps, transitions 38.8 / 32.1 ps
+*   typ 1.20 V 25 C:   rise 437.7 ps, fall 431.7 ps, transitions (20-80 %) 73.7 / 57.7 ps
+*   slow 1.08 V 125 C: rise 693.0 ps, fall 687.6 ps, transitions 114.0 / 94.6 ps
+*   fast 1.32 V -40 C: rise 284.4 ps, fall 282.5 ps, transitions 47.5 / 39.3 ps
 * The slow figures are at 125 C, so ss_hot (85 C) and ss_cold (-40 C) get a late line.
 * Edges: the 20-80 % transition over 0.6 gives the full ramp of the bridge.
 * Delay: the mean of rise and fall, less half a ramp (the bridge's mid-point lands at the
 * routed arrival) and the 1 ps of the input bridge.
-.param logic_rise = {vdd < 1.14 ? 154p : (vdd > 1.26 ? 65p : 100p)}
-.param logic_fall = {vdd < 1.14 ? 128p : (vdd > 1.26 ? 53p : 78p)}
-.param logic_delay = {vdd < 1.14 ? 697p : (vdd > 1.26 ? 283p : 434p)}
+.param logic_rise = {vdd < 1.14 ? 190p : (vdd > 1.26 ? 79p : 123p)}
+.param logic_fall = {vdd < 1.14 ? 158p : (vdd > 1.26 ? 66p : 96p)}
+.param logic_delay = {vdd < 1.14 ? 602p : (vdd > 1.26 ? 246p : 379p)}
 
 * input pins, one kit gate each
 * sg13g2_buf_1: the pins see a real gate (about 2.5 fF) and edge
+* sg13g2_buf_8 on CLK: it drives the five clock gates and the synchroniser (about 50 fF), and
+* a buf_1 there cost the lines 0.26 ns of setup at slow.
+XIBFMT FMT_G FMT VDD VSS sg13g2_buf_1
 XIBEN EN_G EN VDD VSS sg13g2_buf_1
-XIBCLK CLK_G CLK VDD VSS sg13g2_buf_1
+XIBCLK CLK_G CLK VDD VSS sg13g2_buf_8
 XIBD7 D7_G D7 VDD VSS sg13g2_buf_1
 XIBD6 D6_G D6 VDD VSS sg13g2_buf_1
 XIBD5 D5_G D5 VDD VSS sg13g2_buf_1
@@ -36,12 +39,12 @@ XIBD0 D0_G D0 VDD VSS sg13g2_buf_1
 * input bridge: one threshold at vdd/2, the least delay the bridge takes
 .param logic_threshold = {vdd / 2}
 .model logic_in adc_bridge in_low={logic_threshold} in_high={logic_threshold} rise_delay=1p fall_delay=1p
-AIN [EN_G CLK_G D7_G D6_G D5_G D4_G D3_G D2_G D1_G D0_G]
-+ [EN_L CLK_L D7_L D6_L D5_L D4_L D3_L D2_L D1_L D0_L] logic_in
+AIN [FMT_G EN_G CLK_G D7_G D6_G D5_G D4_G D3_G D2_G D1_G D0_G]
++ [FMT_L EN_L CLK_L D7_L D6_L D5_L D4_L D3_L D2_L D1_L D0_L] logic_in
 
-* logic: in_vec = {en, clk, d[7:0]}, out_vec = {tm[14:0], tl[14:0]}, first node the MSB
+* logic: in_vec = {fmt, en, clk, d[7:0]}, out_vec = {tm[14:0], tl[14:0]}, first node the MSB
 .model logic_sim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tansy_logic.vvp"] delay={logic_delay}
-ALOGIC [EN_L CLK_L D7_L D6_L D5_L D4_L D3_L D2_L D1_L D0_L]
+ALOGIC [FMT_L EN_L CLK_L D7_L D6_L D5_L D4_L D3_L D2_L D1_L D0_L]
 + [TM14_L TM13_L TM12_L TM11_L TM10_L TM9_L TM8_L TM7_L TM6_L TM5_L TM4_L TM3_L TM2_L TM1_L TM0_L
 +  TL14_L TL13_L TL12_L TL11_L TL10_L TL9_L TL8_L TL7_L TL6_L TL5_L TL4_L TL3_L TL2_L TL1_L TL0_L] logic_sim
 

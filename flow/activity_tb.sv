@@ -1,4 +1,4 @@
-// Routed logic on the k = 13 tone
+// Routed logic on the k = 13 tone, running or in standby
 `timescale 1ns / 1ps
 
 module activity_tb;
@@ -10,13 +10,15 @@ module activity_tb;
 
   logic        clk = 1'b0;
   logic        en = 1'b0;
+  logic        fmt = 1'b0;
+  bit          standby;
   logic [7:0]  data = 8'd0;
   logic [29:0] out_vec;
   logic [7:0]  codes [TONE];
   logic [7:0]  sampled [2] = '{8'd0, 8'd0};
   int          checks = 0, mismatches = 0;
 
-  tansy_logic dut (.in_vec({en, clk, data}), .out_vec(out_vec));
+  tansy_logic dut (.in_vec({fmt, en, clk, data}), .out_vec(out_vec));
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -31,11 +33,12 @@ module activity_tb;
     return {msb, lsb};
   endfunction
 
-  // Set one code at a CLK fall, after checking the lines of the code two falls back
+  // Set one code at a CLK fall, after checking the lines of the code two falls back, or every
+  // line low in standby
   task automatic step(input logic [7:0] code);
     @(negedge clk);
     checks++;
-    if (out_vec !== expected(sampled[1])) begin
+    if (out_vec !== (standby ? 30'd0 : expected(sampled[1]))) begin
       mismatches++;
       if (mismatches <= 10) $display("activity: lines %b at %0t, want code %0d", out_vec, $time, sampled[1]);
     end
@@ -65,14 +68,15 @@ module activity_tb;
       $fatal(1);
     end
 
-    // Release reset at a CLK fall and fill the pipeline
+    // Release reset at a CLK fall and fill the pipeline, or hold EN low for standby
+    standby = $test$plusargs("standby");
     repeat (2) @(negedge clk);
-    en = 1'b1;
+    en = !standby;
     repeat (3) step(8'd0);
 
     // Run the tone once to settle, then once more into the VCD
     for (int n = 0; n < TONE; n++) step(codes[n]);
-    $display("activity: recording %0d periods from %0t", TONE, $time);
+    $display("activity: recording %0d periods from %0t%0s", TONE, $time, standby ? " with EN low" : "");
     $dumpfile(vcd_file);
     $dumpvars(0, dut);
     for (int n = 0; n < TONE; n++) step(codes[n]);

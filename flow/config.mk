@@ -30,6 +30,12 @@ export BUFFER_PORTS_ARGS = -inputs
 # The Liberty's fanout limit of 8 binds the tree's leaves too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# A tree is built behind the input register's gate only. The four line gates drive their 7 or
+# 8 registers directly, and the gates and the synchroniser take the clock port's net as it is:
+# any buffer there would add to the lines' clock path, which has no setup to spare at slow.
+# Dummy loads are left out: their open outputs have no parasitics to annotate.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
+  -sink_clustering_size 8 -dont_use_dummy_load -clk_nets code_clk
 
 # routing on the cells' own grid
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl

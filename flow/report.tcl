@@ -47,4 +47,9 @@ foreach corner {slow typ fast} {
 read_vcd -scope activity_tb/dut $::env(VCD_FILE)
 report_activity_annotation
 report_power -scene typ -format json > $::env(WORK_DIR)/power_typ.json
+
+# Report the power in standby: EN low, CLK running, the tone on D
+read_vcd -scope activity_tb/dut $::env(STANDBY_VCD_FILE)
+report_activity_annotation
+report_power -scene typ -format json > $::env(WORK_DIR)/power_standby_typ.json
 puts "report: done"

@@ -4,7 +4,7 @@ current_design tansy_logic
 
 # Bus bits of the d_cosim vectors
 set clock_port [get_ports {in_vec[8]}]
-set data_ports [get_ports {in_vec[9] in_vec[7] in_vec[6] in_vec[5] in_vec[4] in_vec[3] in_vec[2] in_vec[1] in_vec[0]}]
+set data_ports [get_ports {in_vec[10] in_vec[9] in_vec[7] in_vec[6] in_vec[5] in_vec[4] in_vec[3] in_vec[2] in_vec[1] in_vec[0]}]
 set line_ports [get_ports {out_vec[*]}]
 
 # Latch timing at the CLK fall, worst case of the latch timing record
@@ -12,11 +12,14 @@ set latch_setup 0.562
 set setup_margin 0.300
 set latch_hold 0.919
 
-# Pin buffer sg13g2_buf_1 at no load, 75 ps input slew, slow and fast Liberty
-# The driving cells below add the delay that the buffer's real load costs.
+# Pin buffers at no load, 75 ps input slew, slow and fast Liberty: sg13g2_buf_1 on D, FMT
+# and EN, sg13g2_buf_8 on CLK
+# The driving cells below add the delay that each buffer's real load costs.
 set pin_slew 0.075
 set pin_buffer_slow 0.105
 set pin_buffer_fast 0.054
+set clock_buffer_slow 0.119
+set clock_buffer_fast 0.064
 
 # Line driver sg13g2_buf_2 into a latch input and its wire (20 fF, estimate), slow Liberty
 set line_driver_slow 0.150
@@ -27,11 +30,12 @@ create_clock -name clk_pin -period $period
 
 # Clock of the registers behind the pin buffer
 create_clock -name clk -period $period $clock_port
-set_clock_latency -source -max $pin_buffer_slow [get_clocks clk]
-set_clock_latency -source -min $pin_buffer_fast [get_clocks clk]
+set_clock_latency -source -max $clock_buffer_slow [get_clocks clk]
+set_clock_latency -source -min $clock_buffer_fast [get_clocks clk]
 
 # Inputs change at the CLK fall at the pins and pass their own pin buffers
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X -input_transition_rise $pin_slew -input_transition_fall $pin_slew [concat $clock_port $data_ports]
+set_driving_cell -lib_cell sg13g2_buf_8 -pin X -input_transition_rise $pin_slew -input_transition_fall $pin_slew $clock_port
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X -input_transition_rise $pin_slew -input_transition_fall $pin_slew $data_ports
 set_input_delay -clock clk_pin -clock_fall -max $pin_buffer_slow $data_ports
 set_input_delay -clock clk_pin -clock_fall -min $pin_buffer_fast $data_ports
 

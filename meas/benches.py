@@ -100,8 +100,8 @@ def termination_current(run, first, count):
     return static.differential_current(total, v_outp, v_outn, v_term)
 
 
-def convert(folder):
-    run = Run("convert", folder, signals=["i(vterm)", "v(vterm)"])
+def convert(folder, record="convert"):
+    run = Run(record, folder, signals=["i(vterm)", "v(vterm)"])
     table = run.code_table()
     first = {code: (start, count) for code, start, count in reversed(run.holds())}
     current_255 = termination_current(run, *first[255])

@@ -21,16 +21,23 @@ module tansy_logic (
   end
   assign reset_n = enable_sync[1];
 
-  // standby clock gate
+  // standby clock gates
   // The kit's latch-based gate opens only while clk is low, so the release at a clk rise
   // gives its first full pulse one rise later, and a fall of en never cuts a pulse short.
-  logic gated_clk;
-  sg13g2_lgcp_1 clock_gate (.GCLK(gated_clk), .CLK(clk), .GATE(reset_n));
+  // Each gate drives at most 8 registers, and the flow builds no tree behind the line
+  // registers' gates: one gate with a clock tree put three stages into the lines' clock path
+  // and missed setup at slow.
+  logic code_clk, msb_low_clk, msb_high_clk, lsb_low_clk, lsb_high_clk;
+  sg13g2_lgcp_1 code_gate (.GCLK(code_clk), .CLK(clk), .GATE(reset_n));
+  sg13g2_lgcp_1 msb_low_gate (.GCLK(msb_low_clk), .CLK(clk), .GATE(reset_n));
+  sg13g2_lgcp_1 msb_high_gate (.GCLK(msb_high_clk), .CLK(clk), .GATE(reset_n));
+  sg13g2_lgcp_1 lsb_low_gate (.GCLK(lsb_low_clk), .CLK(clk), .GATE(reset_n));
+  sg13g2_lgcp_1 lsb_high_gate (.GCLK(lsb_high_clk), .CLK(clk), .GATE(reset_n));
 
   // input register, FMT with D
   // Two's complement enters as offset binary: the sign bit is inverted ahead of the register.
   logic [7:0] code;
-  always_ff @(posedge gated_clk or negedge reset_n) begin
+  always_ff @(posedge code_clk or negedge reset_n) begin
     if (!reset_n) code <= '0;
     else          code <= {data_in[7] ^ fmt, data_in[6:0]};
   end
@@ -49,16 +56,23 @@ module tansy_logic (
     end
   end
 
-  // output register
+  // output register, in groups of 8 and 7 behind their own gates
   logic [14:0] msb_lines, lsb_lines;
-  always_ff @(posedge gated_clk or negedge reset_n) begin
-    if (!reset_n) begin
-      msb_lines <= '0;
-      lsb_lines <= '0;
-    end else begin
-      msb_lines <= msb_sources;
-      lsb_lines <= lsb_thermometer;
-    end
+  always_ff @(posedge msb_low_clk or negedge reset_n) begin
+    if (!reset_n) msb_lines[7:0] <= '0;
+    else          msb_lines[7:0] <= msb_sources[7:0];
+  end
+  always_ff @(posedge msb_high_clk or negedge reset_n) begin
+    if (!reset_n) msb_lines[14:8] <= '0;
+    else          msb_lines[14:8] <= msb_sources[14:8];
+  end
+  always_ff @(posedge lsb_low_clk or negedge reset_n) begin
+    if (!reset_n) lsb_lines[7:0] <= '0;
+    else          lsb_lines[7:0] <= lsb_thermometer[7:0];
+  end
+  always_ff @(posedge lsb_high_clk or negedge reset_n) begin
+    if (!reset_n) lsb_lines[14:8] <= '0;
+    else          lsb_lines[14:8] <= lsb_thermometer[14:8];
   end
 
   assign out_vec = {msb_lines, lsb_lines};

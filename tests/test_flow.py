@@ -159,3 +159,32 @@ def test_drc_counts():
 def test_run_with_a_missing_tool_fails(tmp_path):
     with pytest.raises(flow.FlowError):
         flow.run(["no-such-tool-here"], tmp_path / "log", timeout=10)
+
+
+def test_sdc_times_each_pin_of_the_logic_behind_its_own_pin_buffer():
+    cell = (ROOT / "cells/tansy.sp").read_text()
+    sdc = (ROOT / "flow/tansy_logic.sdc").read_text()
+
+    # in_vec bits from the d_cosim input vector, first node the MSB
+    vector = re.search(r"^ALOGIC \[([^\]]+)\]", cell, re.MULTILINE).group(1).split()
+    bits = {node.removesuffix("_L"): len(vector) - 1 - index for index, node in enumerate(vector)}
+    fields = re.search(r"^\s*assign \{([^}]*)\} = in_vec;", (ROOT / "rtl/tansy_logic.sv").read_text(),
+                       re.MULTILINE).group(1).replace(" ", "").split(",")
+    rtl_order = [pin for field in fields
+                 for pin in ([f"D{bit}" for bit in range(7, -1, -1)] if field == "data_in" else [field.upper()])]
+    assert [node.removesuffix("_L") for node in vector] == rtl_order
+    assert sorted(bits) == sorted(["FMT", "EN", "CLK", *(f"D{bit}" for bit in range(8))])
+    buffers = dict(re.findall(r"^XIB(\w+) \w+ \w+ VDD VSS (\w+)$", cell, re.MULTILINE))
+    assert sorted(buffers) == sorted(bits)
+
+    # one clock port, every other pin a data port, each driven as its pin buffer
+    ports = {name: set(re.findall(r"in_vec\[(\d+)\]", text)) for name, text in
+             re.findall(r"^set (clock_port|data_ports) \[get_ports \{([^}]*)\}\]", sdc, re.MULTILINE)}
+    assert ports["clock_port"] == {str(bits["CLK"])}
+    assert ports["data_ports"] == {str(bit) for pin, bit in bits.items() if pin != "CLK"}
+    driving = dict((target, lib_cell) for lib_cell, target in
+                   re.findall(r"^set_driving_cell -lib_cell (\w+) .* \$(clock_port|data_ports)$", sdc, re.MULTILINE))
+    assert driving["clock_port"] == buffers["CLK"]
+    assert {buffers[pin] for pin in bits if pin != "CLK"} == {driving["data_ports"]}
+    delays = re.findall(r"^set_input_delay -clock clk_pin -clock_fall -(max|min) \S+ \$data_ports$", sdc, re.MULTILINE)
+    assert sorted(delays) == ["max", "min"]

@@ -56,6 +56,14 @@ def test_sfdr_record_runs_cyclic(name):
 # records
 
 
+def test_convert_twos_sends_the_convert_levels_in_twos_complement():
+    offset, twos = stimuli.record("convert"), stimuli.record("convert_twos")
+    assert twos.codes == offset.codes and twos.first == offset.first
+    assert [word - 256 * (word > 127) + 128 for word in twos.words] == offset.codes
+    assert twos.words[:3] == [0x80, 0x80, 0x80] and offset.words == offset.codes
+    assert "format=twos" in stimuli.codes_text(twos).split("\n")[0]
+
+
 def test_dnl_covers_every_code_once():
     assert measured("dnl") == list(range(256))
 
@@ -183,8 +191,8 @@ def test_written_files(tmp_path, name):
         assert times[0] == 0 and all(b > a for a, b in zip(times, times[1:]))
         assert {level for _, level in points} <= {"0", "{vdd}"}
         # each code stands on the pins at the rise that samples it
-        for k, code in enumerate(rec.codes):
-            assert level_at(points, stimuli.t_rise(k)) == (code >> bit) & 1
+        for k, word in enumerate(rec.words):
+            assert level_at(points, stimuli.t_rise(k)) == (word >> bit) & 1
     if rec.en_rise or rec.en_low:
         points = pwl_points(elements["VEN"][1])
         times = [time for time, _ in points]

@@ -95,13 +95,17 @@ module tb_logic;
     if (failures <= 20) $display("logic: FAIL at %0.3f ns: %0s", $realtime, what);
   endtask
 
-  // Clock gate: past the EN fall no gated clock rise and no register change until EN rises
+  // Clock gates: past the EN fall no gated clock rise and no register change until EN rises
   realtime en_fell_at = 0.0;
   int      gated_rises = 0;
   always @(negedge en) en_fell_at = $realtime;
-  always @(posedge dut.gated_clk) begin
-    gated_rises++;
-    if (en === 1'b0) fail("the gated clock rose with EN low");
+  wire [4:0] gated_clocks = {dut.code_clk, dut.msb_low_clk, dut.msb_high_clk, dut.lsb_low_clk,
+                             dut.lsb_high_clk};
+  for (genvar gate = 0; gate < 5; gate++) begin : gate_checks
+    always @(posedge gated_clocks[gate]) begin
+      gated_rises++;
+      if (en === 1'b0) fail($sformatf("gated clock %0d rose with EN low", gate));
+    end
   end
   always @(dut.code or dut.msb_lines or dut.lsb_lines or dut.enable_sync) begin
     if (en === 1'b0 && $realtime > en_fell_at) fail("a register moved with EN low");
@@ -212,7 +216,7 @@ module tb_logic;
     for (int n = 0; n < 200; n++) code(8'($random(seed)));
     repeat (3) code(8'd128);
 
-    if (gated_rises < 1000) fail($sformatf("the gated clock rose %0d times", gated_rises));
+    if (gated_rises < 1000) fail($sformatf("the gated clocks rose %0d times", gated_rises));
     $display("logic: %0d checks, %0d failures", checks, failures);
     $finish(0);
   end

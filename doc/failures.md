@@ -82,6 +82,7 @@ Each failure met while building tansy-steer, with its cause and the fix that wen
 | convert read 0.76 LSB of error and 3.976 mA of full scale at ff_cold (0.04 LSB and 4.005 mA once mended); codes 0 and 255, read first, sat away from the rest | the operating point left every opaque master at its metastable balance, so the output stages poured about 1.8 mA of crowbar current into VLO, and the follower's gate (25.5 kohm, 9.6 pF) took hundreds of ns to recover while the first codes were read | the fixture sets each latch to code 0 with `.nodeset`, as the logic's outputs start |
 | 77 warnings reading the flow's SPEF and 10 partly unannotated drivers; slow setup read 0.15 ns where it was 0.08 ns | the clock tree is named after port `in_vec[8]`; the SPEF writer escapes the brackets and its reader then misses those cells | the tree's cells and nets are renamed in `POST_CTS_TCL`, and the flow command fails on any unannotated driver |
 | Slow setup slack only 0.08 ns on the lines | the flow's output port buffers sat in series with the line drivers of `cells/tansy.sp`, 0.13 ns | `BUFFER_PORTS_ARGS = -inputs`: 0.17 ns |
+| With the standby clock gate in, slow setup slack on the lines read -0.159 ns (0.0725 ns before) | one sg13g2_lgcp_1 fed a CTS tree of two sg13g2_buf_4 levels, so three stages sat between the clock port and each line register | first tried: five gates with a tree each (-0.257 ns), then five gates with no tree behind the line registers' gates (-0.122 ns, the sg13g2_buf_1 CLK pin buffer now drove 49 fF with a 317 ps slew); the fix is those five gates with the CLK pin buffer made an sg13g2_buf_8, in cells/tansy.sp and the SDC together: 0.1413 ns |
 | KLayout DRC found 15 errors in the routed logic, 13 of them density with the flow's metal fill | whole-chip density rules applied to a 124 um block | block DRC with `densityRules=false`; density is left to chip assembly |
 | The CLK pin buffer was counted twice in the first SDC, 0.04 ns too late | the source latency was taken at 5 fF and `set_driving_cell` added the load-dependent part again | latency at no load (105 ps slow, 54 ps fast); the driving cell adds the real load |
 | `.noise` ran nothing and gave no error | ngspice runs noise only when the input source has an AC magnitude | IBIAS carries `ac 1`, and a missing record fails the noise script |

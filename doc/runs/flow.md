@@ -6,10 +6,11 @@ routed block in one OpenROAD session: the flow's own RCX parasitics, every clock
 the slow, fast and typical Liberty corners. The figures below come from the extracted layout of
 the routed block, not from SPICE.
 
-Run 2026-12-24 with `signoff sim signoff/tansy.toml flow --corner tt --samples 0` and `make
-flow-plot` (`python3 benches/flow.py --work build/flow --plot doc/plots/tansy_logic_layout.png`),
-OpenROAD 26Q2 and Yosys 0.69 on this machine, after the latch timing was renewed on the extracted
-switch drivers. The flow takes no SPICE corner, so tt only names the run.
+Run 2026-12-24 with `signoff sim signoff/tansy.toml flow --corner tt --samples 0`, OpenROAD 26Q2
+and Yosys 0.69 on this machine, with the FMT pin, the five standby clock gates and the
+sg13g2_buf_8 CLK pin buffer in place. `make flow-plot` (`python3 benches/flow.py --work build/flow
+--plot doc/plots/tansy_logic_layout.png`) was run on the same sources after it and gave the same
+figures. The flow takes no SPICE corner, so tt only names the run.
 
 ## Constraints
 
@@ -25,42 +26,55 @@ both together. A test (tests/test_flow.py) fails when they differ.
 | line driver sg13g2_buf_2 into the latch input | 150 ps | slow Liberty at 20 fF (latch input and wire, estimate) |
 | lines due before the CLK fall | 1012 ps | the three rows above |
 | latch hold after the CLK fall | 919 ps | latch timing record, ss_hot |
-| CLK pin buffer sg13g2_buf_1 (source latency) | 105 ps slow, 54 ps fast | Liberty at no load and 75 ps input slew; the driving cell adds its real load |
+| CLK pin buffer sg13g2_buf_8 (source latency) | 119 ps slow, 64 ps fast | Liberty at no load and 75 ps input slew, mean of rise and fall; the driving cell adds its real load |
+| D, FMT and EN pin buffers sg13g2_buf_1 (input delay) | 105 ps slow, 54 ps fast | the same |
 | derate | 0.95 early, 1.05 late | cells and wires, both corners |
 
 The required time of the lines counts from the CLK fall at the IP's pin (a virtual clock), while
-the registers' clock carries the pin buffer as source latency. D and EN change at the CLK fall,
-behind their own pin buffers.
+the registers' clock carries the pin buffer as source latency. D, FMT and EN change at the CLK
+fall, behind their own pin buffers, so FMT has exactly the input timing of D. A test
+(tests/test_flow.py) holds the SDC's ports and driving cells to the d_cosim input vector and the
+pin buffers of cells/tansy.sp.
+
+The registers are clocked through five sg13g2_lgcp_1 clock gates, enabled by the reset
+synchroniser's output. One gate drives the input register (8 registers, FMT folded into D7), and
+four drive the line registers in groups of 8, 7, 8 and 7. CTS builds a tree behind the input
+register's gate only. The line registers' gates drive their registers directly, so the clock
+path to every line is the CLK pin buffer, one gate and the register.
 
 ## Results
 
 | figure | value | row |
 |---|---|---|
 | violations | 0 | flow_violations |
-| setup slack, slow, derated | 0.0725 ns | setup_slow |
-| hold slack, slow, derated | 0.298 ns | hold_slow |
-| setup slack, fast, derated | 0.5525 ns | setup_fast |
-| hold slack, fast, derated | 0.125 ns | hold_fast |
-| logic power, k = 13 tone, typical | 0.929 mW | logic_power (2 mW budget) |
+| setup slack, slow, derated | 0.1413 ns | setup_slow |
+| hold slack, slow, derated | 0.2918 ns | hold_slow |
+| setup slack, fast, derated | 0.5704 ns | setup_fast |
+| hold slack, fast, derated | 0.123 ns | hold_fast |
+| logic power, k = 13 tone, typical | 0.882 mW | logic_power (2 mW budget) |
+| logic power, EN low, CLK running, tone on D, typical | 55.4 uW | standby_logic (100 uW budget) |
 
 Violations add four counts, each 0 in this run: KLayout DRC of the final GDS with the platform's
 full deck (sg13g2_maximal), the detailed router's own DRC report, antenna nets (check_antennas),
 and signal nets without wires. The deck runs with its global density rules off. Those rules judge
-a whole chip (for example Metal1 at 35 to 60 % of the die): the 124 um block failed 15 of them
+a whole chip (for example Metal1 at 35 to 60 % of the die): an earlier 124 um block failed 15 of them
 without metal fill and 13 with the flow's fill. They are left to chip assembly.
 
-The worst setup path runs from an output register to its line: 0.0725 ns at slow is its slack
-after the 1012 ps that the lines must leave before the CLK fall. The drawn switch driver's master
-set that figure: with its first sizes the setup at the level-shift crossing was 722 ps, which
-would have left -0.09 ns (see the failures document). The worst hold path is the reset
+The worst setup path runs from an output register to its line: 0.1413 ns at slow is its slack
+after the 1012 ps that the lines must leave before the CLK fall. A single clock gate with a tree
+behind it left -0.159 ns there (see the failures document). The worst hold path is the reset
 synchroniser's second stage at fast (enable_sync[0] to enable_sync[1]).
 
 Power comes from report_power at the typical corner with the activity of a VCD. The VCD is
 recorded from the routed netlist (Icarus with the kit's cell models, no delays) over one 128-period
 record of the k = 13 tone, after one period that settles the pipeline. The same run checks every
-line against the Q2 order (259 checks, no mismatch). The block holds 40 registers, 47 gates and
-inverters, 9 clock buffers and 19 buffers from port buffering and timing repair on a 124.35 um square die. Most of the
-power is the registers' internal power (0.69 mW).
+line against the Q2 order (259 checks, no mismatch). The standby figure comes from a second run of
+the routed netlist with EN held low and the tone still on D, which checks that every line stays
+low. The block holds 40 registers, 5 clock gates, 51 gates and inverters, 3 clock buffers and 20
+buffers from port buffering and timing repair on a 126.82 um square die. Most of the power is the
+registers' internal power (0.68 mW). In standby the two synchroniser registers and the gates'
+clock inputs draw most of what is left (28 and 20 uW), and the tone on D adds 7 uW in the input
+buffers.
 
 The routed layout, from the flow's own picture (`make flow-plot`): the lines leave at the top, the
 inputs enter at the bottom.
@@ -75,9 +89,9 @@ lines at the block's edge, without derate. Transitions are 20 to 80 %, the worst
 
 | corner | CLK to line, rise | CLK to line, fall | transition, rise | transition, fall | logic_delay | logic_rise | logic_fall |
 |---|---|---|---|---|---|---|---|
-| slow 1.08 V 125 C | 771.9 ps | 764.8 ps | 92.5 ps | 76.8 ps | 697 ps | 154 ps | 128 ps |
-| typical 1.20 V 25 C | 483.2 ps | 476.4 ps | 59.7 ps | 46.8 ps | 434 ps | 100 ps | 78 ps |
-| fast 1.32 V -40 C | 314.8 ps | 312.8 ps | 38.8 ps | 32.1 ps | 283 ps | 65 ps | 53 ps |
+| slow 1.08 V 125 C | 693.0 ps | 687.6 ps | 114.0 ps | 94.6 ps | 602 ps | 190 ps | 158 ps |
+| typical 1.20 V 25 C | 437.7 ps | 431.7 ps | 73.7 ps | 57.7 ps | 379 ps | 123 ps | 96 ps |
+| fast 1.32 V -40 C | 284.4 ps | 282.5 ps | 47.5 ps | 39.3 ps | 246 ps | 79 ps | 66 ps |
 
 The bridge's ramp is the transition over 0.6. logic_delay is the mean of the rise and fall delays,
 less half a ramp and the 1 ps of the input bridge. The slow Liberty is at 125 C, so ss_hot (85 C)
@@ -87,11 +101,14 @@ gets lines that are late by a few per cent.
 
 | step | wall time |
 |---|---|
-| the stock flow, synthesis to final report | 49 s |
-| KLayout DRC, full deck | 36 s |
-| tone run and the report session | 1 s |
-| flow bench in all | 87 s (96 s of CPU) |
-| logic bench and reset test | 1 s |
+| the stock flow, synthesis to final report | 66 s |
+| KLayout DRC, full deck | 64 s |
+| tone and standby runs and the report session | 1 s |
+| flow bench in all | 131 s (147 s of CPU) |
+| logic bench and reset test | 2 s |
+
+The flow bench was timed with `/usr/bin/time` while the logic bench ran beside it, so the DRC's
+64 s (36 s before, alone) includes some sharing of the machine.
 
 ## Not run
 
