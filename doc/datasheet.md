@@ -1,6 +1,6 @@
 # tansy-steer datasheet
 
-tansy-steer converts an 8-bit offset-binary code at 250 MS/s into a differential current of
+tansy-steer converts an 8-bit code (offset binary or two's complement) at 250 MS/s into a differential current of
 4 mA full scale, sunk from two on-chip 50 ohm terminations returned to the analog supply. Every
 figure is intrinsic: the design has no trim and no calibration. The figures come from simulation
 of transistor schematics of the IHP SG13G2 kit with the drawn unit array and the drawn switching
@@ -13,9 +13,10 @@ made it and which of these it comes from.
 
 | pin | direction | domain | function |
 |---|---|---|---|
-| D0 to D7 | in | VDD | code, offset binary, sampled on the CLK rise |
+| D0 to D7 | in | VDD | code, sampled on the CLK rise; offset binary with FMT low, two's complement with FMT high |
+| FMT | in | VDD | input format, sampled with D: low for offset binary, high for two's complement |
 | CLK | in | VDD | 250 MHz clock |
-| EN | in | VDD | high to run; low turns the bias off and holds the logic in reset |
+| EN | in | VDD | high to run; low enters standby: the bias is off, the clocks stop and the logic is held in reset |
 | IBIAS | in | VDDA | 251 uA bias current into the pin (one MSB) |
 | OUTP, OUTN | out | VDDA | differential output; code 255 steers the whole current into OUTP |
 | VTERM | supply | VDDA | return of both terminations, tied to VDDA |
@@ -77,8 +78,8 @@ of about 55 ns, and that sets the start-up (startup deck at tt with VBN saved, `
 
 ### Clock and data timing
 
-CLK, D and EN are CMOS inputs at VDD levels. The code on D0 to D7 is sampled on the CLK rise. The
-logic is timed for D and EN that change at the CLK fall, so each has half a period (2 ns) before
+CLK, D, FMT and EN are CMOS inputs at VDD levels. The code on D0 to D7 and the format on FMT are
+sampled on the CLK rise. The logic is timed for D, FMT and EN that change at the CLK fall, so each has half a period (2 ns) before
 and after the sampling rise, and for a 50 % clock. The benches drive D, CLK and EN with 100 ps
 edges through 50 ohm.
 
@@ -88,6 +89,35 @@ the CLK fall that moves the switches. The MSB currents move 604 ps (ff_cold) to 
 after that fall, and the LSB currents within -10 to +2 ps of them (the model command's switching
 deck, transistors with the extracted core). The output settles within 0.5 LSB 2.029 ns after the
 fall at ss_hot, just outside the 2 ns stretch row (settling).
+
+### Input format
+
+FMT selects how the word on D0 to D7 is read: low for offset binary, high for two's complement.
+The logic inverts D7 when FMT is high, so a two's complement word w is converted as the
+offset-binary code w + 128. FMT is sampled with D on the CLK rise and has the same timing, so
+each sample is read in the format that FMT held at its rise and you can change the format between
+two samples. Tie FMT low or high if you do not change it. The pipeline and the latency are the
+same in both formats.
+
+| D7 to D0 | FMT low: value | FMT low: code | FMT high: value | FMT high: code |
+|---|---|---|---|---|
+| 0000 0000 | 0 | 0 | 0 | 128 |
+| 0000 0001 | 1 | 1 | +1 | 129 |
+| 0111 1111 | 127 | 127 | +127 | 255 |
+| 1000 0000 | 128 | 128 | -128 | 0 |
+| 1111 1111 | 255 | 255 | -1 | 127 |
+
+In both formats code 255 steers the whole current into OUTP and code 0 into OUTN, so the most
+negative two's complement word gives the full current in OUTN.
+
+The logic bench runs every code in both formats, format changes with D held and at random, and EN
+falling and rising mid-stream in both formats (row logic_bench), and the reset test covers FMT
+(row logic_reset). At tt the convert record's 24 levels sent in two's complement with FMT high
+land within 0.0001 LSB of the same levels sent in offset binary on the same netlist
+(`signoff sim benches/blocks.toml convert_twos --corner tt --samples 0` and the convert bench,
+2026-12-24, transistors with the switch drivers extracted and the array and steering cells as
+schematics). Two's complement was not run at the other corners. The runs are in
+doc/runs/input_format.md.
 
 ### Output network
 
