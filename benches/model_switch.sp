@@ -23,7 +23,7 @@ REN en_drive en 50
 * the next CLK rise.
 VCLK clk_drive 0 PULSE({vdd} 0 0.45n 100p 100p 3.9n 8n)
 RCLK clk_drive clk 50
-XIBCLK clk_buffered clk vdd 0 sg13g2_buf_1
+XIBCLK clk_buffered clk vdd 0 sg13g2_buf_8
 
 * switch lines through 50 ohm, launched 1.3 ns after the CLK rise before their group's fall
 * Every source starts off. The 15 MSB sources turn on at the fall at 0.5 ns, the 15 LSB sources
