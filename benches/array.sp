@@ -11,7 +11,7 @@ CIB vdda_ibias ibias 1p
 
 * reference path of the bias: input resistor, cascode drop, reference cascode into D15
 XRIN ibias vbc 0 rppd w=2u l=3.6u b=0
-XR1 vbc vbn 0 rppd w=2u l=24.2u b=0
+XMPC vbn vbn vbc vbc sg13_hv_pmos w=400u l=0.9u ng=16
 XMCR vbn vbc dref 0 sg13_hv_nmos w=80u l=0.45u ng=4
 VMR dref d15 0
 

@@ -1,5 +1,6 @@
 Current path start-up from EN
 
+.param ibias = 251u
 .param vlo_level = {vdda - 0.8}
 .options method=gear reltol=1e-4
 
@@ -9,7 +10,7 @@ VVDD vdd 0 {vdd}
 VMB vdda vdda_bias 0
 
 * bias current with its source impedance
-IIB vdda ibias 251u
+IIB vdda ibias {ibias}
 RIB vdda ibias 10meg
 CIB vdda ibias 1p
 

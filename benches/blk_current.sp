@@ -1,5 +1,6 @@
 Current path: bias, source array, steering cells and terminations
 
+.param ibias = 251u
 .param code_msb = 1
 .param code_lsb = 1
 .param code_cell = 1
@@ -15,7 +16,7 @@ VMB vdda vdda_bias 0
 
 * bias current with its source impedance
 VMI vdda vdda_ibias 0
-IIB vdda_ibias ibias 251u
+IIB vdda_ibias ibias {ibias}
 RIB vdda_ibias ibias 10meg
 CIB vdda_ibias ibias 1p
 
@@ -181,6 +182,14 @@ EPC cas_source 0 dref 0 1
 XPC vth_cas vth_cas cas_source 0 sg13_hv_nmos w=5u l=0.45u ng=1
 IPC vdda vth_cas 1.111u
 
+* threshold probes at the switches' sizes, sources at the on cells' COM: 0.1 uA x W/L
+EPSM sw_msb_source 0 xsm1.com 0 1
+XPSM vth_sw_msb vth_sw_msb sw_msb_source 0 sg13_hv_nmos w=12u l=0.45u ng=2
+IPSM vdda vth_sw_msb 2.667u
+EPSL sw_lsb_source 0 xsl1.com 0 1
+XPSL vth_sw_lsb vth_sw_lsb sw_lsb_source 0 sg13_hv_nmos w=0.75u l=0.45u ng=1
+IPSL vdda vth_sw_lsb 0.1667u
+
 * charge of the 30 latch outputs into VLO on every switching edge
 * The whole DAC puts 0.40 pC a period into VLO with 0 and 255 every period (settle record,
 * ss_hot), peaking at 0.69 mA about 0.5 ns after the gates start to move, for 0.6 ns;
@@ -232,6 +241,14 @@ let vov_src = v(vbn) - v(vth_unit)
 let vov_cas = v(vbc) - v(sm1) - (v(vth_cas) - v(cas_source))
 let dref_margin = v(dref) - vov_src - 0.2
 let cascode_margin = vds_min - vov_cas - 0.2
+
+* off switch with its gate at the bias's VLO: V_TH - V_GS, the lower of MSB and LSB
+let off_msb = v(vth_sw_msb) - v(vlo)
+let off_lsb = v(vth_sw_lsb) - v(vlo)
+let off_margin = off_msb
+if off_lsb lt off_margin
+  let off_margin = off_lsb
+end
 let ref_ua = 1e6 * iref
 let lsb_ua = 1e6 * ilsb
 let dref_v = v(dref)
@@ -261,6 +278,9 @@ echo "vov_src_v = $&vov_src"
 echo "vov_cas_v = $&vov_cas"
 echo "dref_margin_v = $&dref_margin"
 echo "cascode_margin_v = $&cascode_margin"
+echo "off_msb_margin_v = $&off_msb"
+echo "off_lsb_margin_v = $&off_lsb"
+echo "off_switch_margin_v = $&off_margin"
 echo "vlo_v = $&vlo_v"
 echo "vlo_drop_v = $&vlo_drop_v"
 echo "bias_supply_ua = $&bias_ua"

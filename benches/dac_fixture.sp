@@ -1,12 +1,14 @@
 * tansy test fixture
 
+.param ibias = 251u
+
 * supplies
 VDDA vdda 0 {vdda}
 VDD vdd 0 {vdd}
 VSS vss 0 0
 
 * bias current from VDDA, with its source impedance
-IBIAS vdda ibias 251u
+IBIAS vdda ibias {ibias}
 RIBIAS vdda ibias 10meg
 CIBIAS vdda ibias 1p
 

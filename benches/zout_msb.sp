@@ -19,12 +19,14 @@ REN en_drive en 50
 
 * the bias block's reference path: input resistor, cascode drop, reference cascode into D15
 XRIN ibias vbc 0 rppd w=2u l=3.6u b=0
-XR1 vbc vbn 0 rppd w=2u l=24.2u b=0
-XCBC vbc 0 cap_cmim w=36.5u l=36.5u
+XMPC vbn vbn vbc vbc sg13_hv_pmos w=400u l=0.9u ng=16
+XCBC vbc 0 cap_cmim w=80u l=80u
+XCBC2 vbc 0 cap_cmim w=80u l=80u
 XMCR vbn vbc dref 0 sg13_hv_nmos w=80u l=0.45u ng=4
 
-* the bias block's shut-down clamp on VBN, held off by EN and VDD
+* the bias block's shut-down clamps on VBN and VBC, held off by EN and VDD
 XMCL vbn ncl 0 0 sg13_hv_nmos w=48u l=0.45u ng=8
+XMCB vbc ncl 0 0 sg13_hv_nmos w=24u l=0.45u ng=4
 XRPU vdda ncl 0 rhigh w=0.5u l=84.6u b=0
 XMEN ncl en nst 0 sg13_hv_nmos w=4u l=0.45u ng=1
 XMVD nst vdd 0 0 sg13_hv_nmos w=4u l=0.45u ng=1

@@ -6,12 +6,16 @@
 * bias input to VBC, 0.5 kohm
 XRIN IBIAS VBC VSS rppd w=2u l=3.6u b=0
 
-* cascode bias drop
-* 3.18 kohm: VBC - VBN 0.80 V at 251 uA, DREF 1.10 V (tt); centres DREF between its
-* V_ov + 0.2 V floor and the cascode's V_DS floor at ss_hot, VDDA 3.0 V, rppd -10 % and +10 %
-XR1 VBC VBN VSS rppd w=2u l=24.2u b=0
-* VBC decoupling, 2 pF
-XCBC VBC VSS cap_cmim w=36.5u l=36.5u
+* cascode bias drop, a PMOS diode in its own well
+* The drop is a V_SG, so it moves 77 mV (ss_hot) between 251 and 125.5 uA where I x R would
+* halve. 0.63 uA/um at L 0.9 (V_DS 1.0): V_SG 0.82 (tt, ss_hot), 0.92 (ss_cold), gm/ID 8 to 11
+XMPC VBN VBN VBC VBC sg13_hv_pmos w=400u l=0.9u ng=16
+* VBC decoupling, 2 x 9.6 pF
+* Sized for VDDA rising first: until the clamps' gate reaches their threshold, the IBIAS pin
+* charges VBC alone, and the cascodes charge the array's drains from the outputs at the rate VBC
+* rises; the peak falls as the square root of this capacitance.
+XCBC VBC VSS cap_cmim w=80u l=80u
+XCBC2 VBC VSS cap_cmim w=80u l=80u
 
 * reference cascode, same as the MSB cell's
 * 3.14 uA/um at L 0.45 (tt, V_SB 1.0, V_DS 0.6): V_GS 0.95, V_ov 0.15
@@ -21,6 +25,10 @@ XMCR VBN VBC DREF VSS sg13_hv_nmos w=80u l=0.45u ng=4
 * V_GS = VDDA in triode: VBN about 8 mV with 251 uA; wide, so that it also holds VBN below
 * the units' threshold with V_GS near 1 V while VDDA rises
 XMCL VBN NCL VSS VSS sg13_hv_nmos w=48u l=0.45u ng=8
+* cascode gate clamp, on with the shut-down clamp
+* The diode's V_SG would otherwise lift VBC to 0.8 V while VDDA ramps with VDD absent, and the
+* cascodes would charge the array's drains through the output pins (10 uA at ff_cold).
+XMCB VBC NCL VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
 * pull-up, 250 kohm rhigh: 13 uA at 3.3 V
 * The clamp's gate must follow VDDA up from 0 V. A PMOS pull-up waited for V_SG > V_TH, and the
 * sources let 35 uA through at VDDA 1.1 V. The resistor's RC on the clamp's gate (about 40 ns)
@@ -35,20 +43,25 @@ XMVD NST VDD VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMNL VLB VBN VSS VSS sg13_hv_nmos w=10.8u l=8u ng=2
 XMNM VG1 VBN VSS VSS sg13_hv_nmos w=2.7u l=8u ng=1
 
-* VLO drop, 31.4 uA x 25.5 kohm = 0.80 V
-XRLO VDDA VTOP VSS rppd w=1u l=97.8u b=0
+* VLO drop, a PMOS diode from VDDA
+* 0.28 uA/um at L 1.5 (V_DS 1.0): V_SG 0.80 (tt, ss_hot, ff_cold), 0.91 (ss_cold), gm/ID 9 to 12,
+* and 0.72 to 0.85 at half the bias current
+XMPL VTOP VTOP VDDA VDDA sg13_hv_pmos w=112u l=1.5u ng=8
 
 * diode below the drop, own well, at the follower's density
 * 0.099 uA/um at L 0.45 (tt, V_SB 0, V_DS 0.6): gm/ID 20, V_SG 0.59
 XMP0 VLB VLB VTOP VTOP sg13_hv_pmos w=316u l=0.45u ng=25
 
 * follower gate decoupling, 9.6 pF
-* The gate node sees about 28 kohm (the drop resistor), so the kicks of VLO through the
-* follower's 3 pF of C_GS would take hundreds of ns to leak away; the MIM keeps them to a quarter.
+* The two diodes leave the gate node at about 5 kohm, so the kicks of VLO through the
+* follower's 3 pF of C_GS leak away in about 60 ns; the MIM keeps them to a quarter.
 XCLB VLB VDDA cap_cmim w=80u l=80u
 
-* follower's gate to VSS while disabled, so VLO starts low and never above its level
-XMCV VLB NCL VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* follower's gate held near its level while disabled, so VLO never starts above it
+* The 100 kohm rhigh limits the diodes' current to about 15 uA with VDDA 3.3 V, where the
+* diodes alone would let the clamp draw its saturation current.
+XRCV VLB NCV VSS rhigh w=0.5u l=33.8u b=0
+XMCV NCV NCL VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * follower bias, 38x mirror from VDDA: 298 uA
 * 0.25 uA/um at L 0.45 (tt, V_SB 0, V_DS 0.6): gm/ID 16

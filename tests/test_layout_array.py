@@ -109,7 +109,7 @@ def device_sizes(path, name):
 
 @pytest.mark.parametrize("bench_name, cell, cell_name", [
     ("XRIN", "cells/bias.sp", "XRIN"),
-    ("XR1", "cells/bias.sp", "XR1"),
+    ("XMPC", "cells/bias.sp", "XMPC"),
     ("XMCR", "cells/bias.sp", "XMCR"),
     ("XMC0", "cells/steer_msb.sp", "XMC"),
     ("XMC14", "cells/steer_msb.sp", "XMC"),

@@ -33,6 +33,8 @@ Each failure met while building tansy-steer, with its cause and the fix that wen
 | In the whole DAC with the drawn core the 127-to-128 step overshot by about 5 LSB at ss_hot (glitch 2.69 pV*s against 0.81 with the core as schematics) | the LSB currents moved 74 ps after the MSB's (model switching deck), because the LSB slave's dummy load had been set on the schematic core | the LSB share of the dummy MIM was set again in the switching deck with the core extracted (1.0, 3.0 and 8.6 um^2 gave -51, -16 and +74 ps at ss_hot) |
 | With the smaller LSB dummy load the LSB gates crossed at 76 % of the swing at ff_cold, below the locked 80 % | the LSB slave node rises sooner under the lighter load, and the pre-driver turns the falling gate on sooner with it | the LSB pre-driver is n 2 um against p 0.7 um (the MSB's n 2.4 um against p 0.5 um): 86 % at ff_cold, and the share moved to 5.0 um^2 to keep the currents in step |
 | Raising the output pull-down from 2 to 3.2 um moved the crossing by less than 0.2 % | the crossing is set by when the falling gate starts, which waits for the rising slave node through the pre-driver | the crossing is set by the pre-driver's ratio (n 2.4 um against p 0.5 um in the MSB variant) |
+| At IBIAS 125.5 uA (2 mA full scale) DREF fell to about 0.7 V against its V_ov + 0.2 V floor, and VLO rose to about VDDA - 0.4 V, where the off switch conducts | both bias drops were resistors carrying a copy of IBIAS (3.18 kohm for VBC - VBN, 25.5 kohm for VDDA - VLO), so both halved; a larger R1 would have put the cascodes in triode at 4 mA | each drop is the V_SG of a PMOS diode in its own well (XMPC 400 um, XMPL 112 um): at ss_hot with rppd bcs the DREF margin reads 0.098 V at 251 uA and 0.117 V at 125.5 uA, the cascode margin 0.096 and 0.483 V, the off switch 0.365 and 0.424 V (block bench, 2026-12-24) |
+| With the diode drop, vdda_first_off read 8.2, 6.6, 9.2 and 10.0 uA at tt, ss_hot, ss_cold and ff_cold against 7.8 uA | while VDDA is below about 0.6 V the clamps' gate is below threshold, so the IBIAS pin charged VBC (about 5 pF) alone; the diode conducts only 0.7 V above VBN, where R1 had let the charge into VBN's 42 pF, so the cascodes turned on and charged the array's drains from the outputs | tried first: a VBC clamp on the shut-down gate (XMCB), no change (it is off at that VDDA); then 19.2 pF of MIM on VBC in place of 2 pF: 1.5, 1.2, 2.0 and 1.9 uA, XMCB kept for the steady shut-down state |
 
 ## Open
 

@@ -59,7 +59,7 @@ the array's ports. VBN carries 2.90 pF of wiring.
 ## Array bench
 
 `benches/array.sp` holds the extracted array at one operating point. The bias's reference path
-(its input resistor, the 3.18 kohm cascode drop and an 80 um reference cascode) takes 251 uA into
+(its input resistor, the PMOS diode of the cascode drop and an 80 um reference cascode) takes 251 uA into
 D15, so VBN is set by D15 as in the bias. Every other drain is held by a kit cascode of its
 steering cell's size with VBC at its gate, and `meas/array.py` builds the 256 code levels from the
 30 switched currents in the switching order of the Q2 map.

@@ -1,38 +1,100 @@
 # Current path block bench
 
+## Bias over the full-scale range
+
+You set the full scale with the IBIAS pin current: 125.5 uA gives 2 mA and 251 uA gives 4 mA.
+The bias holds its two voltage drops nearly constant over that range, because each is the V_SG of
+a PMOS diode in its own well rather than a resistor carrying a copy of IBIAS.
+
+The cascode gate VBC sits one V_SG above VBN. The IBIAS current flows from VBC through XMPC
+(400 um, L 0.9 um, gm/ID 8 to 11 at 251 uA) into the reference cascode and the 16 units of
+D15. DREF is then VBN + V_SG - V_GS,cas. The headroom rule needs DREF above V_ov,src + 0.2 V,
+and V_TH,unit + V_SG - V_GS,cas - 0.2 V is that margin, so V_ov,src cancels. Halving IBIAS
+lowers V_SG by 60 to 80 mV and V_GS,cas by about 40 mV, so the DREF margin changes by less than
+40 mV. With the former 3.18 kohm drop it lost 0.40 V. The cascode's own margin grows at half
+current, because the switches' COM rises as their V_GS falls.
+
+VLO sits one V_SG below VDDA. XMPL (112 um, L 1.5 um) carries the 31.4 uA of the VLO branch,
+the diode XMP0 below it and the follower XMP2 cancel, and VDDA - VLO reads 0.80 to 0.81 V at
+tt, ss_hot and ff_cold and 0.91 V at ss_cold. At 125.5 uA it reads 0.73 to 0.76 V, against
+0.40 V with the former 25.5 kohm drop. The follower's current still follows IBIAS, so its shift
+under the drivers' charge grows at half current (see the tables).
+
+While EN is low or VDD is absent, XMCB clamps VBC to VSS next to the VBN clamp, and XMCV holds
+the follower's gate through 100 kohm near its level. VBC carries 19.2 pF. While VDDA ramps with
+VDD absent, the clamps' gate is below their threshold for the first 150 ns, so the IBIAS pin
+charges VBC alone, and the cascodes charge the array's drains from the outputs at the rate
+VBC rises. With 2 pF that peak was 8.2 to 10.0 uA (see the design failures).
+
+## Operating points
+
 Schematic figures of `benches/blk_current.sp`: bias, src_array, 15 steer_msb and 15 steer_lsb
 cells and term, with the switch gates driven from bench sources between VDDA and an ideal
 VDDA - 0.8 V through 50 ohm, and the charge of the latch drivers into VLO given by a current
-pulse (see "VLO rail" below). Run on 2026-12-23 with
-`signoff sim benches/blocks.toml blk_current --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 1`
-(the same call also ran the crossing corners of "Crossings"). No mismatch.
+pulse (see "VLO rail" below). No mismatch. The runs of 2026-12-24 were
 
-| figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| full scale, fs_ma (mA) | 4.0027 | 4.0016 | 4.0017 | 4.0038 |
-| LSB unit / D15 reference (uA) | 15.697 / 251.11 | 15.693 / 251.06 | 15.693 / 251.07 | 15.701 / 251.16 |
-| MSB/16 against LSB, worst (%) | 0.0005 | 0.0003 | 0.0008 | 0.0009 |
-| DREF / VBC / VBN (V) | 1.103 / 2.075 / 1.281 | 1.199 / 2.253 / 1.372 | 1.131 / 2.191 / 1.326 | 1.016 / 1.908 / 1.198 |
-| COM, MSB / LSB cell (V) | 1.996 / 2.027 | 1.640 / 1.658 | 1.670 / 1.716 | 2.356 / 2.409 |
-| least cascode V_DS (V) | 0.870 | 0.426 | 0.528 | 1.308 |
-| DREF - V_ov,src - 0.2 V, dref_margin_v (V) | 0.176 | 0.158 | 0.268 | 0.188 |
-| cascode V_DS - V_ov,cas - 0.2 V, cascode_margin_v (V) | 0.523 | 0.041 | 0.189 | 0.997 |
-| VLO / VDDA - VLO (V) | 2.496 / 0.804 | 2.111 / 0.889 | 2.130 / 0.870 | 2.878 / 0.722 |
-| bias and VLO power, IBIAS included (mW) | 1.95 | 1.78 | 1.76 | 2.13 |
-| MSB cell output impedance, DC (Mohm) | 772 | 575 | 769 | 686 |
-| MSB cell at 104 MHz (kohm) | 214 | 211 | 215 | 214 |
-| output current with EN low / with VDD absent (nA) | 0.008 / 0.008 | 0.20 / 0.20 | 0.0004 / 0.0004 | 0.0004 / 0.0004 |
-| VLO ripple, vlo_ripple_mv (mV) | 9.5 | 8.7 | 8.6 | 10.5 |
-| VLO shift from idle to full activity, vlo_shift_mv (mV) | 25.9 | 29.9 | 22.3 | 21.8 |
-| least cascode V_DS while switching (V) | 0.720 | 0.294 | 0.374 | 1.145 |
+`signoff sim benches/blocks.toml blk_current --corner C --samples 0 [--at ibias=125.5u]`
 
-The ss_hot corner has VDDA at 3.0 V, so its column is the headroom case. The power row is held
-to 2 mW at tt; ff_cold (VDDA 3.6 V) reads higher because every branch runs from VDDA.
+one or two corners a call, with the bias before its VBC capacitor grew from 2 to 19.2 pF and
+before XMCB was added (both change no operating point). The crossing corners ss_hot_rbcs (ss,
+rppd bcs) and ff_cold_rwcs (ff, rppd wcs) are those of "Crossings".
+
+The off switch's margin, off_switch_margin_v, is V_TH - V_GS of the off switch with its gate at
+the bias's VLO and its source at the on cell's COM, the lower of the MSB and LSB cells. V_TH is
+read from a probe of the switch's size at that V_SB, at 0.1 uA x W/L. The bench drives the gates
+from an ideal low level, so a leakage reading would not see the bias's VLO, and at the hot corners
+the drain junctions' leakage would hide the channel's. The margin must be above 0 V, as the two
+R11 margins must.
+
+IBIAS 251 uA (4 mA):
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rbcs | ff_cold_rwcs |
+|---|---|---|---|---|---|---|
+| full scale, fs_ma (mA) | 4.0027 | 4.0017 | 4.0017 | 4.0038 | 4.0017 | 4.0024 |
+| LSB unit / D15 reference (uA) | 15.698 / 251.11 | 15.694 / 251.07 | 15.695 / 251.06 | 15.703 / 251.15 | 15.694 / 251.07 | 15.698 / 251.09 |
+| DREF / VBC / VBN (V) | 1.106 / 2.097 / 1.281 | 1.139 / 2.190 / 1.372 | 1.158 / 2.248 / 1.326 | 1.075 / 2.006 / 1.198 | 1.139 / 2.190 / 1.372 | 1.075 / 2.006 / 1.198 |
+| COM, MSB / LSB cell (V) | 1.996 / 2.027 | 1.640 / 1.657 | 1.670 / 1.716 | 2.356 / 2.409 | 1.641 / 1.659 | 1.816 / 1.866 |
+| least cascode V_DS (V) | 0.865 | 0.490 | 0.499 | 1.243 | 0.491 | 0.717 |
+| DREF - V_ov,src - 0.2 V, dref_margin_v (V) | 0.180 | 0.098 | 0.295 | 0.247 | 0.098 | 0.247 |
+| cascode V_DS - V_ov,cas - 0.2 V, cascode_margin_v (V) | 0.501 | 0.095 | 0.136 | 0.907 | 0.096 | 0.368 |
+| off switch V_TH - V_GS, off_switch_margin_v (V) | 0.431 | 0.364 | 0.572 | 0.485 | 0.365 | 0.481 |
+| VLO / VDDA - VLO (V) | 2.490 / 0.810 | 2.196 / 0.804 | 2.086 / 0.914 | 2.791 / 0.809 | 2.196 / 0.804 | 2.193 / 0.807 |
+| bias and VLO power, IBIAS included (mW) | 1.95 | 1.77 | 1.77 | 2.14 | 1.79 | 1.75 |
+| MSB cell output impedance, DC (Mohm) / at 104 MHz (kohm) | 783 / 212 | 569 / 210 | 778 / 213 | 731 / 212 | 580 / 211 | 725 / 210 |
+| output current with EN low (nA) | 0.008 | 0.20 | 0.0004 | 0.0005 | 0.20 | 0.0004 |
+| VLO ripple, vlo_ripple_mv (mV) | 9.4 | 8.7 | 8.6 | 10.3 | 8.7 | 10.3 |
+| VLO shift from idle to full activity, vlo_shift_mv (mV) | 22.0 | 26.2 | 18.8 | 18.2 | 26.2 | 18.2 |
+| least cascode V_DS while switching (V) | 0.716 | 0.357 | 0.344 | 1.079 | 0.357 | 0.557 |
+
+IBIAS 125.5 uA (2 mA):
+
+| figure | tt | ss_hot_rbcs | ff_cold_rwcs |
+|---|---|---|---|
+| full scale, fs_ma (mA) | 2.0029 | 2.0022 | 2.0025 |
+| LSB unit / D15 reference (uA) | 7.855 / 125.64 | 7.852 / 125.61 | 7.854 / 125.62 |
+| DREF / VBC / VBN (V) | 0.927 / 1.835 / 1.085 | 0.928 / 1.883 / 1.142 | 0.924 / 1.783 / 1.031 |
+| COM, MSB / LSB cell (V) | 2.096 / 2.124 | 1.754 / 1.773 | 1.903 / 1.946 |
+| least cascode V_DS (V) | 1.141 | 0.809 | 0.952 |
+| DREF - V_ov,src - 0.2 V, dref_margin_v (V) | 0.197 | 0.117 | 0.263 |
+| cascode V_DS - V_ov,cas - 0.2 V, cascode_margin_v (V) | 0.836 | 0.483 | 0.656 |
+| off switch V_TH - V_GS, off_switch_margin_v (V) | 0.483 | 0.424 | 0.527 |
+| VLO / VDDA - VLO (V) | 2.550 / 0.750 | 2.267 / 0.733 | 2.244 / 0.756 |
+| bias and VLO power, IBIAS included (mW) | 1.00 | 0.92 | 0.89 |
+| output current with EN low (nA) | 0.008 | 0.18 | 0.0004 |
+| VLO ripple, vlo_ripple_mv (mV) | 9.8 | 9.1 | 10.6 |
+| VLO shift from idle to full activity, vlo_shift_mv (mV) | 35.3 | 42.7 | 28.4 |
+| least cascode V_DS while switching (V) | 1.017 | 0.694 | 0.824 |
+
+Every margin holds at both ends of the range. The least is at ss_hot with VDDA 3.0 V and
+251 uA, where the DREF and cascode margins are balanced at 0.095 to 0.098 V (0.158 and 0.041 V
+with the former bias). The crossing corners read like their plain corners, because no drop now
+depends on rppd. The power row is held to 2 mW at tt; ff_cold (VDDA 3.6 V) reads higher because
+every branch runs from VDDA.
 
 ## VLO rail
 
-VLO is the low level of the 30 latch drivers' outputs. It is set by a PMOS diode (XMP0) below a
-25.5 kohm rppd drop from VDDA and copied by a PMOS source follower (XMP2, 3000 um at 298 uA,
+VLO is the low level of the 30 latch drivers' outputs. It is set by a PMOS diode (XMP0) below the
+PMOS diode XMPL from VDDA and copied by a PMOS source follower (XMP2, 3000 um at 298 uA,
 gm/ID 17 to 24 over the corners) that sinks into VSS. A 38x PMOS mirror feeds the follower
 from VDDA, 48 pF of MIM decouples VLO to VDDA, and 9.6 pF decouples the follower's gate.
 
@@ -49,8 +111,8 @@ of 0.6 pC (1.5 times the whole-DAC figure) and 1 mA peak from each gate edge, in
 
 The 42.7 mV of the settle bench at ss_hot (first cut) had three parts. The per-period ripple
 was only 6 to 8 mV. The rest was the rise of the mean: the activity shift of the follower,
-which ran at gm/ID 14 with 251 uA, and a slow recovery of the follower's gate. That node sees
-about 28 kohm (the drop resistor and the diode), and the operating point of the whole DAC
+which ran at gm/ID 14 with 251 uA, and a slow recovery of the follower's gate. That node saw
+about 28 kohm in the first cut (the drop resistor and the diode), and the operating point of the whole DAC
 starts with the latches undefined and 1.8 mA of crowbar current in VLO, so VLO fell 270 mV
 after the first CLK edge and pulled the gate about 80 mV down through the follower's C_GS. The
 gate then came back over about 100 ns, through the toggling window. The wider follower, its
