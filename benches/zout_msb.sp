@@ -21,7 +21,6 @@ REN en_drive en 50
 XRIN ibias vbc 0 rppd w=2u l=3.6u b=0
 XMPC vbn vbn vbc vbc sg13_hv_pmos w=400u l=0.9u ng=16
 XCBC vbc 0 cap_cmim w=80u l=80u
-XCBC2 vbc 0 cap_cmim w=80u l=80u
 XMCR vbn vbc dref 0 sg13_hv_nmos w=80u l=0.45u ng=4
 
 * the bias block's shut-down clamps on VBN and VBC, held off by EN and VDD

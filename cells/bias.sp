@@ -10,12 +10,11 @@ XRIN IBIAS VBC VSS rppd w=2u l=3.6u b=0
 * The drop is a V_SG, so it moves 77 mV (ss_hot) between 251 and 125.5 uA where I x R would
 * halve. 0.63 uA/um at L 0.9 (V_DS 1.0): V_SG 0.82 (tt, ss_hot), 0.92 (ss_cold), gm/ID 8 to 11
 XMPC VBN VBN VBC VBC sg13_hv_pmos w=400u l=0.9u ng=16
-* VBC decoupling, 2 x 9.6 pF
+* VBC decoupling, 9.6 pF
 * Sized for VDDA rising first: until the clamps' gate reaches their threshold, the IBIAS pin
 * charges VBC alone, and the cascodes charge the array's drains from the outputs at the rate VBC
-* rises; the peak falls as the square root of this capacitance.
+* rises. Every picofarad more also delays the start from EN.
 XCBC VBC VSS cap_cmim w=80u l=80u
-XCBC2 VBC VSS cap_cmim w=80u l=80u
 
 * reference cascode, same as the MSB cell's
 * 3.14 uA/um at L 0.45 (tt, V_SB 1.0, V_DS 0.6): V_GS 0.95, V_ov 0.15
@@ -26,8 +25,7 @@ XMCR VBN VBC DREF VSS sg13_hv_nmos w=80u l=0.45u ng=4
 * the units' threshold with V_GS near 1 V while VDDA rises
 XMCL VBN NCL VSS VSS sg13_hv_nmos w=48u l=0.45u ng=8
 * cascode gate clamp, on with the shut-down clamp
-* The diode's V_SG would otherwise lift VBC to 0.8 V while VDDA ramps with VDD absent, and the
-* cascodes would charge the array's drains through the output pins (10 uA at ff_cold).
+* The diode would otherwise hold VBC 0.8 V above the clamped VBN, with every cascode on.
 XMCB VBC NCL VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4
 * pull-up, 250 kohm rhigh: 13 uA at 3.3 V
 * The clamp's gate must follow VDDA up from 0 V. A PMOS pull-up waited for V_SG > V_TH, and the

@@ -193,7 +193,7 @@ def device_sizes(text, names):
 
 @pytest.mark.parametrize("bench", ["benches/zout_msb.sp", "benches/zout_lsb.sp"])
 def test_bench_copies_the_bias_block(bench):
-    names = {"XRIN", "XMPC", "XCBC", "XCBC2", "XMCR", "XMCL", "XMCB", "XRPU", "XMEN", "XMVD"}
+    names = {"XRIN", "XMPC", "XCBC", "XMCR", "XMCL", "XMCB", "XRPU", "XMEN", "XMVD"}
     copied = device_sizes((ROOT / bench).read_text(), names)
     block = device_sizes((ROOT / "cells/bias.sp").read_text(), names)
     print(f"{bench}: {len(copied)} devices of the bias block")

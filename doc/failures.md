@@ -34,12 +34,14 @@ Each failure met while building tansy-steer, with its cause and the fix that wen
 | With the smaller LSB dummy load the LSB gates crossed at 76 % of the swing at ff_cold, below the locked 80 % | the LSB slave node rises sooner under the lighter load, and the pre-driver turns the falling gate on sooner with it | the LSB pre-driver is n 2 um against p 0.7 um (the MSB's n 2.4 um against p 0.5 um): 86 % at ff_cold, and the share moved to 5.0 um^2 to keep the currents in step |
 | Raising the output pull-down from 2 to 3.2 um moved the crossing by less than 0.2 % | the crossing is set by when the falling gate starts, which waits for the rising slave node through the pre-driver | the crossing is set by the pre-driver's ratio (n 2.4 um against p 0.5 um in the MSB variant) |
 | At IBIAS 125.5 uA (2 mA full scale) DREF fell to about 0.7 V against its V_ov + 0.2 V floor, and VLO rose to about VDDA - 0.4 V, where the off switch conducts | both bias drops were resistors carrying a copy of IBIAS (3.18 kohm for VBC - VBN, 25.5 kohm for VDDA - VLO), so both halved; a larger R1 would have put the cascodes in triode at 4 mA | each drop is the V_SG of a PMOS diode in its own well (XMPC 400 um, XMPL 112 um): at ss_hot with rppd bcs the DREF margin reads 0.098 V at 251 uA and 0.117 V at 125.5 uA, the cascode margin 0.096 and 0.483 V, the off switch 0.365 and 0.424 V (block bench, 2026-12-24) |
-| With the diode drop, vdda_first_off read 8.2, 6.6, 9.2 and 10.0 uA at tt, ss_hot, ss_cold and ff_cold against 7.8 uA | while VDDA is below about 0.6 V the clamps' gate is below threshold, so the IBIAS pin charged VBC (about 5 pF) alone; the diode conducts only 0.7 V above VBN, where R1 had let the charge into VBN's 42 pF, so the cascodes turned on and charged the array's drains from the outputs | tried first: a VBC clamp on the shut-down gate (XMCB), no change (it is off at that VDDA); then 19.2 pF of MIM on VBC in place of 2 pF: 1.5, 1.2, 2.0 and 1.9 uA, XMCB kept for the steady shut-down state |
+| With the diode drop, vdda_first_off read 8.2, 6.6, 9.2 and 10.0 uA at tt, ss_hot, ss_cold and ff_cold against 7.8 uA | while VDDA is below about 0.6 V the clamps' gate is below threshold, so the IBIAS pin charged VBC (about 5 pF) alone; the diode conducts only 0.7 V above VBN, where R1 had let the charge into VBN's 42 pF, so the cascodes turned on and charged the array's drains from the outputs | a VBC clamp on the shut-down gate (XMCB) alone changed nothing, because it is off at that VDDA; with XMCB and 9.6 pF of MIM on VBC in place of 2 pF the row reads 4.2, 4.2, 4.7 and 3.8 uA |
+| With 19.2 pF on VBC the ramp read 1.2 to 2.0 uA, but the whole-DAC startup at ss_hot never held its band within the record at 251 or 125.5 uA (row enable_start, 2026-12-24) | VBC must charge from near VSS to about 2.2 V from IBIAS, about 40 pC more than with 2 pF; without XMCB (VBC held 0.8 V up while disabled) the block start at ss_hot was still 822 and 1194 ns, and the ramp read 6.7 uA | 9.6 pF with XMCB (row above): block start at ss_hot 697 ns at 251 uA and 1045 ns at 125.5 uA, against 528 and 780 ns with 2 pF |
 
 ## Open
 
 | symptom | cause | next step |
 |---|---|---|
+| At IBIAS 125.5 uA the whole-DAC startup at ss_hot gives no value within its record (4.9 ns in band at the end); 591.5 ns at 251 uA against 487.5 ns with 2 pF on VBC | VBC charges from VSS to about 2.2 V on IBIAS into 9.6 pF, which the VDDA ramp needs (row vdda_first_off) | charge VBC from VDDA for a short time after EN rises, or keep VBC near VBN while disabled by a path that conducts at low VDDA, then rerun startup at ss_hot at both currents |
 | CLK fall to switch crossing 1.33 ns at ss_hot against the plan's 1.2 ns (latch bench) | the clock path alone takes 848 ps there, leaving about 475 ps for four thick-oxide stages on the falling gate at VDDA 3.0 V and 85 C | tried: resized cross-coupled slave (1.34 to 1.36 ns), 6 um clock devices (1.42 to 1.44 ns, heavier clock lines), clocked-inverter slave (broke the master), smaller slave with stronger pre-drivers (1.28 ns, 1.33 ns with the MSB dummy MIM). In clk_drv, 40 um level-shift pull-downs (24 um) with 5/12.5 um input buffers gave CK 730 ps after CLK at ss_hot (848 ps), a 1.246 ns crossing and 1.925 ns settling, but in the clean-clone run of 4aa28cb (2026-12-24) the circuit's largest spur near fs/10 rose to -72.2 dBc at ss_hot and -73.7 dBc at ff_cold (-76.0 and -77.4 before) while the model's stayed near -77 dBc: the circuit-spur goal failed (5.02 dB), so it was reverted; why the spur rose was not found |
 | The VLO shift from idle to full activity is 29.9 mV at ss_hot in the block bench, with a stand-in charge only 1.2 times the 26-device latch's 0.50 pC a period | the follower's V_SG still grows with the activity current, and the bias and VLO power is at 1.95 mW of its 2 mW plan | move part of each falling edge's charge from VLO to VSS in the latch, or spend more follower current |
 | VLO takes about 1 us to settle within 30 mV after EN rises and overshoots by up to 144 mV while VBN ramps | the follower's gate charges through 25.5 kohm into 9.6 pF | the held output current is unaffected; switching in the first microsecond sees a low VLO |

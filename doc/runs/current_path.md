@@ -21,10 +21,13 @@ tt, ss_hot and ff_cold and 0.91 V at ss_cold. At 125.5 uA it reads 0.73 to 0.76 
 under the drivers' charge grows at half current (see the tables).
 
 While EN is low or VDD is absent, XMCB clamps VBC to VSS next to the VBN clamp, and XMCV holds
-the follower's gate through 100 kohm near its level. VBC carries 19.2 pF. While VDDA ramps with
+the follower's gate through 100 kohm near its level. VBC carries 9.6 pF. While VDDA ramps with
 VDD absent, the clamps' gate is below their threshold for the first 150 ns, so the IBIAS pin
 charges VBC alone, and the cascodes charge the array's drains from the outputs at the rate
-VBC rises. With 2 pF that peak was 8.2 to 10.0 uA (see the design failures).
+VBC rises. With 2 pF that peak was 8.2 to 10.0 uA against the 7.8 uA of vdda_first_off, and
+with 9.6 pF it is 3.8 to 4.7 uA (`signoff sim signoff/tansy.toml blk_vdda_ramp --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2`, 2026-12-24, schematic). The capacitor delays the
+start from EN, because VBC charges from VSS to about 2.2 V on IBIAS (see "Start-up").
 
 ## Operating points
 
@@ -35,8 +38,8 @@ pulse (see "VLO rail" below). No mismatch. The runs of 2026-12-24 were
 
 `signoff sim benches/blocks.toml blk_current --corner C --samples 0 [--at ibias=125.5u]`
 
-one or two corners a call, with the bias before its VBC capacitor grew from 2 to 19.2 pF and
-before XMCB was added (both change no operating point). The crossing corners ss_hot_rbcs (ss,
+one or two corners a call, with the bias before its VBC capacitor grew from 2 to 9.6 pF and
+before XMCB was added. Neither changes an operating point; the switching figures were not rerun. The crossing corners ss_hot_rbcs (ss,
 rppd bcs) and ff_cold_rwcs (ff, rppd wcs) are those of "Crossings".
 
 The off switch's margin, off_switch_margin_v, is V_TH - V_GS of the off switch with its gate at
@@ -148,20 +151,33 @@ period, 0 and 255 every period.
 ## Start-up
 
 `benches/blk_bias_start.sp` starts the current path from EN at code 255 (EN rises at 100 ns)
-and then restarts it after 100 ns of EN low. Run on 2026-12-23 with
-`signoff sim benches/blocks.toml blk_bias_start --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 1`.
+and then restarts it after 100 ns of EN low. The whole-DAC figure is the startup bench (row
+enable_start, 1000 ns). Runs of 2026-12-24 at ss_hot, the slowest corner, schematic bias with
+the extracted array and switching core in the whole DAC:
 
-| figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| start from EN to the output within 0.5 LSB, start_ns (ns) | 472 | 534 | 438 | 420 |
-| restart after 100 ns of EN low, restart_ns (ns) | 472 | 535 | 437 | 420 |
-| VLO within 30 mV of its level, vlo_start_ns (ns) | 1026 | 952 | 885 | 1025 |
+`signoff sim benches/blocks.toml blk_bias_start --corner ss_hot --samples 0 [--at ibias=125.5u]`
 
-The ss_hot start misses the plan's 500 ns and meets the 1 us row; VBN drives about 42 pF of
-unit gates. The crossings, the whole-DAC EN cycle and the VDDA ramp are in "Crossings".
+`signoff sim signoff/tansy.toml startup --corner ss_hot --samples 0 [--at ibias=125.5u]`
+
+| bias | block start_ns, 251 / 125.5 uA (ns) | whole DAC start_ns, 251 / 125.5 uA (ns) |
+|---|---|---|
+| diode drops, 2 pF on VBC, no VBC clamp | 528 / 780 | 487.5 / 619.5 |
+| diode drops, 19.2 pF on VBC with XMCB | not run | no value / no value |
+| diode drops, 9.6 pF on VBC with XMCB (as now) | 697 / 1045 | 591.5 / no value |
+
+"No value" means that the output had not held its band of 0.5 LSB for long enough when the
+record ended (4.9 ns in band at 125.5 uA with the bias as now), so the start at 2 mA is not
+shown and may exceed 1000 ns. With the former bias the whole DAC started in 491.5 ns at
+ss_hot. The extra time is the charge of VBC from VSS to about 2.2 V on IBIAS, and it doubles
+at half the current. The block bench's start at tt, ss_cold and ff_cold was run only with
+2 pF on VBC (468, 431 and 417 ns at 251 uA, 703, 661 and 640 ns at 125.5 uA).
 
 ## Not run
 
+- The whole-DAC start at 125.5 uA with the bias as now (no value within the record), and the
+  start and the VDDA ramp at the crossing corners.
+- blk_current at ss_hot, ss_cold and ff_cold at 125.5 uA, and the switching figures of
+  blk_current after the VBC capacitor and clamp changed.
 - Mismatch through signoff; two hand runs at tt of the first cut gave a spread of the 15 LSB
   units of 0.37 % and 0.41 % (seeds 1 and 2).
 - Noise.
