@@ -172,6 +172,23 @@ ss_hot. The extra time is the charge of VBC from VSS to about 2.2 V on IBIAS, an
 at half the current. The block bench's start at tt, ss_cold and ff_cold was run only with
 2 pF on VBC (468, 431 and 417 ns at 251 uA, 703, 661 and 640 ns at 125.5 uA).
 
+## Whole DAC at both currents
+
+Runs of 2026-12-24 with `signoff sim signoff/tansy.toml BENCH --corner C --samples 0
+[--at ibias=125.5u]`, schematic bias with the extracted array and switching core, made with
+2 pF on VBC and no VBC clamp, which change no settled level.
+
+| figure | tt, 251 uA | ss_hot, 251 uA | tt, 125.5 uA | ss_hot, 125.5 uA | former bias, tt / ss_hot |
+|---|---|---|---|---|---|
+| convert err_lsb (LSB) | 0.0184 | 0.0339 | 0.0400 | 0.0673 | 0.0211 / 0.0385 |
+| convert fs_ma (mA) | 4.0035 | 4.0011 | 2.0038 | 2.0016 | 4.004 / 4.001 |
+| glitch_pvs (pV*s) | not run | 0.478 | not run | not run | 0.435 at ss_hot |
+| settle_ns (ns) | not run | 2.032 | not run | not run | 2.029 at ss_hot |
+| settle bench vlo_ripple_mv (mV) | not run | 35.1 | not run | not run | 37.6 at ss_hot |
+
+The rows function_2ma and full_scale_2ma of `signoff/tansy.toml` read the convert bench at
+125.5 uA. Each adds one convert run a corner (2.3 to 2.5 min on this machine).
+
 ## Not run
 
 - The whole-DAC start at 125.5 uA with the bias as now (no value within the record), and the
