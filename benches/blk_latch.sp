@@ -29,6 +29,10 @@ XMREF vbn vbn 0 0 sg13_hv_nmos w=10u l=1u ng=2
 VCLK clks 0 PULSE(0 {vdd} 2n 100p 100p 1.9n 4n)
 RCLK clks clk 50
 
+* clock enable, held high with the supply through 50 ohm
+VEN ens 0 PWL(0 0 1n {vdd})
+REN ens en 50
+
 * data, launched 0.5 ns after each CLK rise; bits 1 0 1 0 0 1 at falls 0..5
 VD1 d1s 0 PWL(0 0 2.5n 0 2.6n {vdd} 6.5n {vdd} 6.6n 0 10.5n 0 10.6n {vdd} 14.5n {vdd} 14.6n 0
 + 22.5n 0 22.6n {vdd})
@@ -74,7 +78,7 @@ RHR4 hrs4 hr4 50
 * clock driver and its lines
 * The lines through the column are the drawn straps of each latch. The feed from clk_drv to the
 * middle of the column is about 50 um of metal at 0.2 fF/um (estimate).
-XCD clk ck ckb vddc vddac 0 clk_drv
+XCD clk en ck ckb vddc vddac 0 clk_drv
 CWCK ck 0 10f
 CWCKB ckb 0 10f
 

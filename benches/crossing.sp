@@ -31,6 +31,10 @@ RTN outn vddal 50
 VCLK clks 0 PULSE(0 {vdd} 2n 100p 100p 1.9n 4n)
 RCLK clks clk 50
 
+* clock enable, held high with the supply through 50 ohm
+VEN ens 0 PWL(0 0 1n {vdd})
+REN ens en 50
+
 * data, launched 0.5 ns after the CLK rises at 6 and 10 ns
 VD d1s 0 PWL(0 0 6.5n 0 6.6n {vdd} 10.5n {vdd} 10.6n 0)
 RD d1s d1 50
@@ -40,7 +44,7 @@ RHOLD dhs dhold 50
 * clock driver and its lines
 * The lines through the column are the drawn straps of each latch. The feed from clk_drv to the
 * middle of the column is about 50 um of metal at 0.2 fF/um (estimate).
-XCD clk ck ckb vddc vddac 0 clk_drv
+XCD clk en ck ckb vddc vddac 0 clk_drv
 CWCK ck 0 10f
 CWCKB ckb 0 10f
 

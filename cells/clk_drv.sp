@@ -1,13 +1,28 @@
 * clk_drv: clock level shift and balanced CK/CKB drive
 
 * CLK is 0/VDD; CK follows CLK at VDDA swing, CKB is its complement; each line drives 30 latches.
+* EN (0/VDD) low stops CK low and CKB high while CLK runs.
 * Junction areas: the kit's MOS compute them when as/ad are not given (pre_layout).
-.subckt clk_drv CLK CK CKB VDD VDDA VSS
+.subckt clk_drv CLK EN CK CKB VDD VDDA VSS
 
-* input buffers at VDD
+* clock gate at VDD
+* The first input inverter is a NAND with EN, so the gate adds no stage to the CLK path. With EN
+* low CLB is held high, XB low, CK low and CKB high: every latch's master is opaque and holds
+* its last data, the slave is transparent and passes it to GP/GN, and every node of clk_drv and
+* of the latches sits at a rail, so nothing draws static current.
+* EN is asynchronous to CLK, so the first CK pulse after EN rises (or the last before it falls)
+* can be a runt. That is harmless: a runt only half-writes a master, whose cross-coupled pair
+* then resolves it, and after EN rises the bias is still starting and the logic holds its
+* outputs in reset for two CLK rises, so whatever the latches take then never reaches the output.
 * gm/ID 1.9 at L 0.13 (tt, V_GS 1.2): 429 uA/um n, 165 uA/um p; p 2.5x n, sized for the 24u shifter gates
-XMI1N CLB CLK VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
+* The NAND's pull-down is a stack of two: about 200 uA/um at tt (top V_SB 0.2 to 0.3 V), so
+* each device is twice the inverter's 3u. CLK sits on the top device, next to CLB, and EN at
+* the bottom keeps the stack's middle node discharged while it is high.
+XMI1N CLB CLK GS VSS sg13_lv_nmos w=6u l=0.13u ng=4
+XMI1E GS EN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=4
 XMI1P CLB CLK VDD VDD sg13_lv_pmos w=7.5u l=0.13u ng=4
+* EN pull-up only holds CLB high in standby; 1u keeps its drain off the CLK path
+XMI1Q CLB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMI2N CLT CLB VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
 XMI2P CLT CLB VDD VDD sg13_lv_pmos w=7.5u l=0.13u ng=4
 

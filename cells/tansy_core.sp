@@ -5,7 +5,7 @@
 + CLK EN IBIAS OUTP OUTN VTERM VDD VDDA VSS
 
 * clock
-xclk CLK CK CKB VDD VDDA VSS clk_drv
+xclk CLK EN CK CKB VDD VDDA VSS clk_drv
 
 * bias, VLO rail and the MSB reference source D15
 xbias IBIAS EN D15 VBN VBC VLO VDD VDDA VSS bias

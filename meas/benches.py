@@ -9,7 +9,7 @@ import numpy as np
 
 from . import dynamic, spectrum, static
 from .record import RecordError, header_float, read_codes, read_wrdata
-from .waveform import crossing, mean
+from .waveform import crossing, mean, window
 
 OUTPUT = "out.txt"
 ROOT = Path(__file__).resolve().parent.parent
@@ -238,6 +238,64 @@ def sfdr(folder, record="sfdr13", tone=13, supplies=(), log="run.log"):
     return figures
 
 
+# standby: 15 CLK periods, from 40 ns (every latch settled) to the end of the run
+STANDBY_WINDOW = (40e-9, 100e-9)
+# a supply pin that returns more than this is a sign slip or a garbled record
+PIN_RETURN_MAX = 1e-6
+STANDBY_SIGNALS = ["v(clk)", "v(vdd)", "v(vdda)", "v(vterm)", "v(ibias)", "i(vdd)", "i(vdda)",
+                   "i(vterm)", "i_ibias", "v(xdut.xcore.ck)", "v(xdut.xcore.ckb)"]
+
+
+def standby(folder, start=None, stop=None, log="run.log"):
+    check_log(Path(folder) / log)
+    start = STANDBY_WINDOW[0] if start is None else float(start)
+    stop = STANDBY_WINDOW[1] if stop is None else float(stop)
+    wave = read_wrdata(Path(folder) / OUTPUT, required=STANDBY_SIGNALS, t_end=stop)
+    return standby_figures(wave, start, stop)
+
+
+def crossings(time, value, level, start, stop):
+    """Number of times value crosses level between start and stop."""
+    t, v = window(time, value, start, stop)
+    side = np.sign(v - level)
+    side = side[side != 0]
+    return int(np.count_nonzero(np.diff(side)))
+
+
+def standby_figures(wave, start, stop):
+    time = wave["time"]
+
+    # power into each pin
+    # The VDDA source also feeds the IBIAS branch and, through VTERM, the terminations, so both
+    # are taken out of its current to leave the VDDA pin's own.
+    i_vdda_pin = -wave["i(vdda)"] - wave["i(vterm)"] - wave["i_ibias"]
+    pins = {
+        "vdd": -wave["i(vdd)"] * wave["v(vdd)"],
+        "vdda": i_vdda_pin * wave["v(vdda)"],
+        "vterm": wave["i(vterm)"] * wave["v(vterm)"],
+    }
+    power = {name: mean(time, value, start, stop) for name, value in pins.items()}
+    for name, watts in power.items():
+        if watts < -PIN_RETURN_MAX:
+            raise RecordError(f"the {name.upper()} pin returns {-watts * 1e6:.3g} uW")
+    figures = {"standby_uw": sum(power.values()) * 1e6}
+    figures.update({f"standby_{name}_uw": watts * 1e6 for name, watts in power.items()})
+    figures["ibias_pin_uw"] = mean(time, wave["v(ibias)"] * wave["i_ibias"], start, stop) * 1e6
+
+    # the clock runs at the pin and stops at the lines
+    vdd = float(np.max(wave["v(clk)"]))
+    clock_edges = crossings(time, wave["v(clk)"], vdd / 2, start, stop)
+    if clock_edges < 4:
+        raise RecordError(f"CLK crosses VDD/2 {clock_edges} times in the window: it does not run")
+    figures["clk_edges"] = clock_edges
+    vdda = float(np.mean(wave["v(vdda)"]))
+    for line in ("ck", "ckb"):
+        t, v = window(time, wave[f"v(xdut.xcore.{line})"], start, stop)
+        figures[f"{line}_pp_mv"] = float(np.max(v) - np.min(v)) * 1e3
+        figures[f"{line}_toggles"] = crossings(t, v, vdda / 2, start, stop)
+    return figures
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if not argv:
@@ -249,7 +307,7 @@ def main(argv=None):
         folder, rest = rest[0], rest[1:]
     options = dict(item.split(":", 1) for item in rest)
     functions = {"convert": convert, "dnl": dnl, "glitch": glitch, "settle": settle,
-                 "startup": startup}
+                 "startup": startup, "standby": standby}
     if bench not in functions:
         print(f"no bench {bench}", file=sys.stderr)
         return 2

@@ -44,6 +44,7 @@ Each failure met while building tansy-steer, with its cause and the fix that wen
 | Bias start-up 420 to 534 ns in the block bench, above the plan's 500 ns at the hot corners (row 1 us) | VBN drives about 42 pF of unit gates | within the row; the whole-DAC startup bench is the figure that counts. A source follower inside the reference loop started in 74 to 96 ns but broke the whole-DAC operating point with KLU at ff_cold (mismatch sample 2), and the architecture's bias has no loop, so it was not taken (branch `bias-follower`; Wall times, "A faster bias for the start-up deck") |
 | At ss_hot the convert bench reads 0.19 LSB of error that grows with the time each code is read (3.995 mA full scale); the codes read first (0, 255, 1, 254) sit on the line | the .nodeset of the fixture did not hold: the operating point still put every master at its metastable balance (M and MB at 1.33 V, both switch gates at VDDA), the latches resolved about 10 ns into the run, and the kick pulled VBN down 0.65 mV, which recovered over about 200 ns and raised every unit current by 0.16 % while the codes were read; VLO and the off switch play no part (the off MSB switch leaks 0.6 nA at ss_hot) | the fixture holds the latch nodes with .ic: VBN stays within 10 uV of its operating point, and convert reads 0.050 LSB at ss_hot |
 | With the switching core drawn, the circuit's largest spur near fs/10 beside the ideal record's is -74.6 dBc at bin 26 (the second harmonic) at ss_hot against the model's -82.7 dBc, so the spur-gap goal reads 8.10 dB (3.83 at tt, 3.89 at ff_cold, 1.08 at ss_cold; clean-clone run of b71ef55) | not found; the VLO ripple of the settle bench rose from 24.6 to 37.6 mV with the new output stage, but doubling the VLO decoupling left the gap at 7.94 dB; the first cut's pre-drivers (crossing near 96 %) gave 3.97 dB at ss_hot and 4.29 dB at tt; output pull-downs of 2 and 0.5 um gave 7.56 dB at ss_hot and 1.31 dB at tt (sfdr command at ss_hot and tt, extracted core, 2026-12-24) | an even spur that follows the crossing level points at a switching instant that depends on the code or the output voltage, which the model's switching deck (one group moving at a time) does not see; the goal stays listed in signoff/pending |
+| With EN low and CLK running, standby_uw reads 337, 244 and 461 uW at tt, ss_hot and ff_cold against 50 uW, with CK and CKB static (standby bench) | the bias block's VLO reference branch (VDDA, the 25.5 kohm drop, the PMOS diode, and the follower-gate pull-down that EN low turns on) carries 97.5 uA at tt | open the branch while disabled, for example a PMOS switch in series with the drop gated by the clamp's gate (0.034 uW from VDDA and VTERM at tt in a trial on a copy of the bias block); the row stays in signoff/pending until the bias block takes it |
 
 ## Layout
 

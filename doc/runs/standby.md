@@ -1,0 +1,68 @@
+# Standby
+
+With EN low the bias clamps VBN, the logic holds its registers in reset, and clk_drv stops the
+clock lines. The first input inverter of clk_drv is a NAND of CLK and EN, so EN low holds CLB
+high, and the level shifter and both line drivers settle with CK low and CKB high. Every
+latch's master is then opaque and keeps the data it last took, its slave is transparent and
+passes that data to GP and GN, and every node of clk_drv and of the latches sits at a rail, so
+neither draws static current. EN is not synchronised to CLK, so the CK pulse around an EN edge
+can be a runt. A runt leaves a master half written until its cross-coupled pair resolves it,
+and after EN rises the bias is still starting and the logic holds its outputs in reset for two
+CLK rises, so nothing the latches take then reaches the output.
+
+## Effect on the clock path
+
+The NAND replaces the inverter that was there, with its pull-down stack twice as wide, so no
+stage is added to the CLK path. Both runs below are `signoff sim benches/blocks.toml blk_latch
+--corner ss_hot --samples 0` and `signoff sim signoff/latch_drv.toml crossing --corner ss_hot
+--samples 0`, 2026-12-24, latch_drv_msb and latch_drv_lsb extracted (C only), clk_drv schematic.
+
+| figure at ss_hot | inverter input (before) | NAND input | change |
+|---|---|---|---|
+| CLK fall to crossing, worse direction (ps) | 1350.7 | 1354.5 | +3.8 |
+| CLK fall to CK fall (ps) | 839.2 | 844.4 | +5.2 |
+| CLK rise to CK rise (ps) | 1391.1 | 1387.3 | -3.8 |
+| CK against CKB at the fall / rise (ps) | -0.65 / 6.91 | -0.60 / 6.90 | none |
+| first against last MSB latch (ps) | 1.6 | 1.5 | none |
+| latch errors | 0 | 0 | none |
+| crossing row, lowest crossing (%) | 86.92 | 86.92 | none |
+| crossing bench delay (ps) | 1387 | 1387 | none |
+
+A NAND with a 4.5 um top device and a 0.5 um EN pull-up gave the same crossing delay (1354.3 ps)
+and a slower CK rise (1397.4 ps), so the 6 um stack was kept.
+
+## Standby power
+
+The standby bench (`benches/standby.sp`) runs the whole DAC with its logic from the test fixture:
+EN low from the start, CLK at 250 MHz, codes 0 and 255 in turn at the data pins, and the 251 uA
+IBIAS source on. Each pin's power is averaged over 60 ns (15 CLK periods) from 40 ns. The VDDA
+source also feeds the fixture's IBIAS branch and, through VTERM, the terminations, so the VDDA
+pin's current is the source's less those two. The IBIAS pin's own dissipation, V(IBIAS) times
+its current, is printed beside the total and not counted in it.
+
+Runs of 2026-12-24, `signoff sim signoff/tansy.toml standby --corner C --samples 0`, transistors
+with the extracted array and switching core (clk_drv, bias, term and the pin buffers schematic):
+
+| corner | VDD pin (uW) | VDDA pin (uW) | VTERM pin (uW) | standby_uw | IBIAS pin (uW) | CK / CKB peak-to-peak (mV) | CK toggles |
+|---|---|---|---|---|---|---|---|
+| tt | 11.3 | 326.0 | 0.0004 | 337.2 | 232.9 | 0.056 / 0.012 | 0 |
+| ss_hot | 9.6 | 234.8 | 0.0009 | 244.3 | 258.8 | 0.121 / 0.024 | 0 |
+| ff_cold | 13.6 | 447.8 | 0.0005 | 461.4 | 208.2 | 0.033 / 0.007 | 0 |
+| limit | | | | 50 | | | |
+
+The clock lines are static at every corner, but the row misses by a factor of 5 to 9. Almost all
+of the VDDA pin's power is the bias block's VLO reference branch: with EN low the clamp's gate
+turns on the pull-down on the follower's gate (VLB), and the branch from VDDA through the 25.5
+kohm drop and the PMOS diode into that pull-down stays on. At tt VTOP sits at 0.81 V, so the drop
+carries 97.5 uA (322 uW). In a 12 ns run of the same deck at tt with a PMOS switch (10 um,
+L 0.45 um, gate on the clamp's gate) added in series with the drop in a copy of the bias block,
+the VDDA and VTERM pins together drew 0.034 uW. The VDD pin's power is the pin buffers: with the data pins held it fell from
+10.8 to 1.7 uW, and with CLK held too to 0.01 uW. The fix belongs in the bias block, and the row
+stays open in signoff/pending until it is made.
+
+## Cost
+
+At tt the deck takes 2354 time points over 100 ns (23.5 points a nanosecond) in 79 s of wall
+time for the whole `signoff sim` command, operating point and kit load included, so at most
+34 ms a point. ss_hot took 2389 points in 90 s and ff_cold 56 s. The machine carried one or two
+other simulations during these runs.
