@@ -108,9 +108,18 @@ low level does, so the first few hundred ns of switching after EN rises see a lo
 first run's cells were the tree of 2026-12-23 about 05:49 UTC (first-cut latch_drv and
 tansy_core), the second's the tree of about 06:14 UTC (the reworked latch_drv).
 
+## EN cycle with the clock gate
+
+With CK and CKB stopped by EN in clk_drv, the EN cycle was run again on 2026-12-24 with
+`signoff sim benches/blocks.toml blk_en_cycle --corner ss_hot --samples 0` (cells as listed in
+`benches/blocks.toml`). It reads restart_ns 463.51 ns, lsb_mv 1.727 mV, vlo_restart_ns 468.5 ns
+and a VLO overshoot of 1.194 mV, against the 467.5 ns restart of the bias as above. Start-up from
+EN in the whole DAC, `signoff sim signoff/tansy.toml startup --corner C --samples 0` the same
+day, reads 491.5 ns at ss_hot and 398.8 ns at ff_cold (row enable_start, at most 1000 ns).
+
 ## Cases not run here
 
 - latch_drv and clk_drv at ss_cold_vdda36 (ss, -40 C, VDD 1.08 V, VDDA 3.6 V): the latch
   bench's own crossing, recorded with the latch timing.
-- The whole-DAC EN cycle at corners other than ss_hot.
+- The whole-DAC EN cycle at corners other than ss_hot (ff_cold was not run with the clock gate).
 - Mismatch at any crossing.
