@@ -1,4 +1,6 @@
 Current path with VDDA rising and VDD absent
+
+.param ibias = 251u
 .options method=gear reltol=1e-4
 
 * VDDA from 0 to 3.6 V in 1 us, VDD absent
@@ -8,7 +10,7 @@ VVDD vdd 0 {vdd * vdd_on}
 VMB vdda vdda_bias 0
 
 * bias current from a reference on VDDA: in proportion to VDDA, full from 3.0 V on
-IIB vdda ibias pwl(0 0 833n 251u 2u 251u)
+IIB vdda ibias pwl(0 0 833n {ibias} 2u {ibias})
 RIB vdda ibias 10meg
 CIB vdda ibias 1p
 

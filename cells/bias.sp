@@ -41,10 +41,15 @@ XMVD NST VDD VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMNL VLB VBN VSS VSS sg13_hv_nmos w=10.8u l=8u ng=2
 XMNM VG1 VBN VSS VSS sg13_hv_nmos w=2.7u l=8u ng=1
 
-* VLO drop, a PMOS diode from VDDA
+* VLO drop switch, off with the clamps
+* In triode at V_SG = VDDA it drops about 5 mV with the branch's 31.4 uA. Without it the drop and
+* XMP0 feed XMCV's 100 kohm while EN is low (about 18 uA from VDDA at tt).
+XMPS VSW NCL VDDA VDDA sg13_hv_pmos w=40u l=0.45u ng=4
+
+* VLO drop, a PMOS diode below the switch, own well
 * 0.28 uA/um at L 1.5 (V_DS 1.0): V_SG 0.80 (tt, ss_hot, ff_cold), 0.91 (ss_cold), gm/ID 9 to 12,
 * and 0.72 to 0.85 at half the bias current
-XMPL VTOP VTOP VDDA VDDA sg13_hv_pmos w=112u l=1.5u ng=8
+XMPL VTOP VTOP VSW VSW sg13_hv_pmos w=112u l=1.5u ng=8
 
 * diode below the drop, own well, at the follower's density
 * 0.099 uA/um at L 0.45 (tt, V_SB 0, V_DS 0.6): gm/ID 20, V_SG 0.59
@@ -55,9 +60,9 @@ XMP0 VLB VLB VTOP VTOP sg13_hv_pmos w=316u l=0.45u ng=25
 * follower's 3 pF of C_GS leak away in about 60 ns; the MIM keeps them to a quarter.
 XCLB VLB VDDA cap_cmim w=80u l=80u
 
-* follower's gate held near its level while disabled, so VLO never starts above it
-* The 100 kohm rhigh limits the diodes' current to about 15 uA with VDDA 3.3 V, where the
-* diodes alone would let the clamp draw its saturation current.
+* follower's gate held low while disabled, so VLO never starts above its level
+* With XMPS off no current flows, and VLO falls toward VSS while EN is low. The 100 kohm rhigh
+* limits the current while EN falls and XMPS turns off.
 XRCV VLB NCV VSS rhigh w=0.5u l=33.8u b=0
 XMCV NCV NCL VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
@@ -72,10 +77,30 @@ XMP1 VLO VG1 VDDA VDDA sg13_hv_pmos w=1187.5u l=0.45u ng=95
 * raises V_SG by 15 mV at tt and 18 mV at ss_hot (table)
 XMP2 VSS VLB VLO VLO sg13_hv_pmos w=3000u l=0.45u ng=240
 
+* VLO pull-up for the start, a follower from the drop's top
+* VLO starts near VSS after EN low, and the 38x mirror alone would take 0.7 us to lift its 48 pF
+* at 125.5 uA. The follower lifts it to about VTOP - 0.9 V and is off once VLO is within one V_TH
+* of its level (VTOP is VLO's level, less XMPS's drop).
+XMLU VDDA VTOP VLO VSS sg13_hv_nmos w=20u l=0.45u ng=2
+
 * VLO decoupling to VDDA, 5 x 9.6 pF: 0.40 pC a period gives 8 mV of ripple
 XCLO1 VLO VDDA cap_cmim w=80u l=80u
 XCLO2 VLO VDDA cap_cmim w=80u l=80u
 XCLO3 VLO VDDA cap_cmim w=80u l=80u
 XCLO4 VLO VDDA cap_cmim w=80u l=80u
 XCLO5 VLO VDDA cap_cmim w=80u l=80u
+* start boost, from EN until VBN nears its level
+* The IBIAS pin alone needs about 400 ns at 125.5 uA to lift the 43 pF of VBC and the units'
+* gates. The detector trips at about 0.16 uA/um (ss_hot) to 0.41 uA/um (ff_cold), below the unit
+* density of 1.45 uA/um at 125.5 uA, so the boost stops 0.1 to 0.2 V below VBN's level before the
+* charge left on VBC carries it on.
+* detector, unit length, and its pull-up: 1.3 (ss_hot) to 3.3 uA (ff_cold), in standby none
+XMDT DET VBN VSS VSS sg13_hv_nmos w=8u l=8u ng=1
+XMDP DET VSS VDDA VDDA sg13_hv_pmos w=0.5u l=20u ng=1
+* inverter, low while VBN is below the trip point
+XMIP BOOSTB DET VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1
+XMIN BOOSTB DET VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* boost into VBC, about 1 mA, off with the clamps
+XMBE NBE NCL VDDA VDDA sg13_hv_pmos w=16u l=0.45u ng=2
+XMBS VBC BOOSTB NBE VDDA sg13_hv_pmos w=16u l=0.45u ng=2
 .ends bias
