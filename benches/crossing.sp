@@ -11,14 +11,26 @@ VDDAC vddac 0 PWL(0 0 1n {vdda})
 VDDL vddl 0 PWL(0 0 1n {vdd})
 VDDAL vddal 0 PWL(0 0 1n {vdda})
 
-* VLO stand-in for the bias block's follower: ideal source, 5 ohm, 50 pF
-VLOS vlos 0 PWL(0 0 1n {vdda-0.8})
+* VLO stand-in for the bias block's follower: the V_SG of its drop diode at 31.4 uA, copied by
+* an ideal buffer through 5 ohm into 50 pF
+* The drop is 0.80 V at tt, ss_hot and ff_cold but 0.91 V at ss_cold, so a fixed VDDA - 0.8 V
+* would put VLO 0.11 V high at ss_cold.
+* The diode's node starts near VDDA, and 31.4 uA alone would take about 10 ns to pull it down to
+* its level, so it carries 200 uA until 2 ns.
+XMLD vtop vtop vddal vddal sg13_hv_pmos w=112u l=1.5u ng=8
+ILD vtop 0 PWL(0 0 1n 200u 2n 200u 2.1n 31.4u)
+ELO vlos 0 vtop 0 1
 RLO vlos vlo 5
 CLO vlo 0 50p
 
-* sinks and cascode bias as in the bias block: 251 uA through its R1 (3.18 kohm, 0.80 V) into the reference
-IREF vddal vbc PWL(0 0 1n 251u)
-RBC vbc vbn 3.18k
+* sinks and cascode bias as in the bias block: 251 uA into the reference, and VBC one V_SG of its
+* PMOS diode drop above VBN
+* The drop is copied from a diode on VDDA by an ideal buffer, because a diode between VBN and VBC
+* would charge its own well on 251 uA and still be rising when the latches switch.
+IREF vddal vbn PWL(0 0 1n 251u)
+XMBD vdrop vdrop vddal vddal sg13_hv_pmos w=400u l=0.9u ng=16
+IBD vdrop 0 PWL(0 0 1n 251u)
+EBC vbc vbn vddal vdrop 1
 XMREF vbn vbn 0 0 sg13_hv_nmos w=10u l=1u ng=2
 XMSM srcm vbn 0 0 sg13_hv_nmos w=10u l=1u ng=2
 XMSL srcl vbn 0 0 sg13_hv_nmos w=0.625u l=1u ng=1

@@ -100,7 +100,7 @@ XMDP DET VSS VDDA VDDA sg13_hv_pmos w=0.5u l=20u ng=1
 * inverter, low while VBN is below the trip point
 XMIP BOOSTB DET VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1
 XMIN BOOSTB DET VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-* boost into VBC, about 1 mA, off with the clamps
+* boost into VBC, 1 mA (ss_hot) to 2.3 mA (ff_cold), off with the clamps
 XMBE NBE NCL VDDA VDDA sg13_hv_pmos w=16u l=0.45u ng=2
 XMBS VBC BOOSTB NBE VDDA sg13_hv_pmos w=16u l=0.45u ng=2
 .ends bias

@@ -36,15 +36,19 @@ Each failure met while building tansy-steer, with its cause and the fix that wen
 | At IBIAS 125.5 uA (2 mA full scale) DREF fell to about 0.7 V against its V_ov + 0.2 V floor, and VLO rose to about VDDA - 0.4 V, where the off switch conducts | both bias drops were resistors carrying a copy of IBIAS (3.18 kohm for VBC - VBN, 25.5 kohm for VDDA - VLO), so both halved; a larger R1 would have put the cascodes in triode at 4 mA | each drop is the V_SG of a PMOS diode in its own well (XMPC 400 um, XMPL 112 um): at ss_hot with rppd bcs the DREF margin reads 0.098 V at 251 uA and 0.117 V at 125.5 uA, the cascode margin 0.096 and 0.483 V, the off switch 0.365 and 0.424 V (block bench, 2026-12-24) |
 | With the diode drop, vdda_first_off read 8.2, 6.6, 9.2 and 10.0 uA at tt, ss_hot, ss_cold and ff_cold against 7.8 uA | while VDDA is below about 0.6 V the clamps' gate is below threshold, so the IBIAS pin charged VBC (about 5 pF) alone; the diode conducts only 0.7 V above VBN, where R1 had let the charge into VBN's 42 pF, so the cascodes turned on and charged the array's drains from the outputs | a VBC clamp on the shut-down gate (XMCB) alone changed nothing, because it is off at that VDDA; with XMCB and 9.6 pF of MIM on VBC in place of 2 pF the row reads 4.2, 4.2, 4.7 and 3.8 uA |
 | With 19.2 pF on VBC the ramp read 1.2 to 2.0 uA, but the whole-DAC startup at ss_hot never held its band within the record at 251 or 125.5 uA (row enable_start, 2026-12-24) | VBC must charge from near VSS to about 2.2 V from IBIAS, about 40 pC more than with 2 pF; without XMCB (VBC held 0.8 V up while disabled) the block start at ss_hot was still 822 and 1194 ns, and the ramp read 6.7 uA | 9.6 pF with XMCB (row above): block start at ss_hot 697 ns at 251 uA and 1045 ns at 125.5 uA, against 528 and 780 ns with 2 pF |
+| standby_uw read 69.8 uW at tt against 50 uW, 58.6 uW of it at the VDDA pin | with EN low, XMCV held the VLO follower's gate through 100 kohm, and the VLO drop and XMP0 fed that path from VDDA (VLB at 1.98 V, about 18 uA) | a PMOS switch, XMPS, in series with the drop and gated by the clamps' gate: 11.3 uW at tt, 0.012 uW of it at the VDDA pin |
+| The whole-DAC start at IBIAS 125.5 uA gave no value within the startup record at ss_hot, and the block bench read 1045 ns | VBC (9.6 pF) and the units' gates (about 33 pF) charged from VSS on IBIAS alone | a start boost of about 1 mA into VBC from EN until a unit-length detector on VBN trips: 439.5 ns in the whole DAC |
+| With the VLO drop switched off, VLO started near VSS and took 1256 ns to come within 30 mV of its level (block bench, ss_hot, 125.5 uA) | the 38x mirror feeds the follower only once VBN is up, and then lifts the 48 pF of VLO at 149 uA | an NMOS follower from the drop's top, XMLU, lifts VLO to about one V_TH below its level: 846 ns |
+| The first start boost left its detector's output floating with EN low (it read 5 mV in the operating point by chance), so the inverter behind it could have drawn current in standby | the detector's pull-up was gated by the clamps' gate like the rest of the boost | the pull-up's gate is on VSS: with VBN clamped the detector's output sits at VDDA and nothing conducts |
+| A 0.4 mA start boost (XMBS 4 um) made the start slower at ss_hot, 778 ns at 125.5 uA (block bench) | the detector's pull-up is weakest at ss_hot, so the boost stopped 136 mV below VBN's level and IBIAS carried the rest | XMBS 32 um, about 1 mA at ss_hot: 508 ns |
 
 ## Open
 
 | symptom | cause | next step |
 |---|---|---|
-| At IBIAS 125.5 uA the whole-DAC startup at ss_hot gives no value within its record (4.9 ns in band at the end); 591.5 ns at 251 uA against 487.5 ns with 2 pF on VBC | VBC charges from VSS to about 2.2 V on IBIAS into 9.6 pF, which the VDDA ramp needs (row vdda_first_off) | charge VBC from VDDA for a short time after EN rises, or keep VBC near VBN while disabled by a path that conducts at low VDDA, then rerun startup at ss_hot at both currents |
 | CLK fall to switch crossing 1.33 ns at ss_hot against the plan's 1.2 ns (latch bench) | the clock path alone takes 848 ps there, leaving about 475 ps for four thick-oxide stages on the falling gate at VDDA 3.0 V and 85 C | tried: resized cross-coupled slave (1.34 to 1.36 ns), 6 um clock devices (1.42 to 1.44 ns, heavier clock lines), clocked-inverter slave (broke the master), smaller slave with stronger pre-drivers (1.28 ns, 1.33 ns with the MSB dummy MIM). In clk_drv, 40 um level-shift pull-downs (24 um) with 5/12.5 um input buffers gave CK 730 ps after CLK at ss_hot (848 ps), a 1.246 ns crossing and 1.925 ns settling, but in the clean-clone run of 4aa28cb (2026-12-24) the circuit's largest spur near fs/10 rose to -72.2 dBc at ss_hot and -73.7 dBc at ff_cold (-76.0 and -77.4 before) while the model's stayed near -77 dBc: the circuit-spur goal failed (5.02 dB), so it was reverted; why the spur rose was not found |
 | The VLO shift from idle to full activity is 29.9 mV at ss_hot in the block bench, with a stand-in charge only 1.2 times the 26-device latch's 0.50 pC a period | the follower's V_SG still grows with the activity current, and the bias and VLO power is at 1.95 mW of its 2 mW plan | move part of each falling edge's charge from VLO to VSS in the latch, or spend more follower current |
-| VLO takes about 1 us to settle within 30 mV after EN rises and overshoots by up to 144 mV while VBN ramps | the follower's gate charges through 25.5 kohm into 9.6 pF | the held output current is unaffected; switching in the first microsecond sees a low VLO |
+| VLO takes 375 to 846 ns to come within 30 mV of its level after EN rises (block bench, both currents) | VLO starts near VSS after EN low, XMLU lifts it only to about one V_TH below its level, and the 38x mirror then charges its 48 pF | the held output current is unaffected; switching in the first microsecond sees a low VLO |
 | Bias start-up 420 to 534 ns in the block bench, above the plan's 500 ns at the hot corners (row 1 us) | VBN drives about 42 pF of unit gates | within the row; the whole-DAC startup bench is the figure that counts. A source follower inside the reference loop started in 74 to 96 ns but broke the whole-DAC operating point with KLU at ff_cold (mismatch sample 2), and the architecture's bias has no loop, so it was not taken (branch `bias-follower`; Wall times, "A faster bias for the start-up deck") |
 | At ss_hot the convert bench reads 0.19 LSB of error that grows with the time each code is read (3.995 mA full scale); the codes read first (0, 255, 1, 254) sit on the line | the .nodeset of the fixture did not hold: the operating point still put every master at its metastable balance (M and MB at 1.33 V, both switch gates at VDDA), the latches resolved about 10 ns into the run, and the kick pulled VBN down 0.65 mV, which recovered over about 200 ns and raised every unit current by 0.16 % while the codes were read; VLO and the off switch play no part (the off MSB switch leaks 0.6 nA at ss_hot) | the fixture holds the latch nodes with .ic: VBN stays within 10 uV of its operating point, and convert reads 0.050 LSB at ss_hot |
 | With the switching core drawn, the circuit's largest spur near fs/10 beside the ideal record's is -74.6 dBc at bin 26 (the second harmonic) at ss_hot against the model's -82.7 dBc, so the spur-gap goal reads 8.10 dB (3.83 at tt, 3.89 at ff_cold, 1.08 at ss_cold; clean-clone run of b71ef55) | not found; the VLO ripple of the settle bench rose from 24.6 to 37.6 mV with the new output stage, but doubling the VLO decoupling left the gap at 7.94 dB; the first cut's pre-drivers (crossing near 96 %) gave 3.97 dB at ss_hot and 4.29 dB at tt; output pull-downs of 2 and 0.5 um gave 7.56 dB at ss_hot and 1.31 dB at tt (sfdr command at ss_hot and tt, extracted core, 2026-12-24) | an even spur that follows the crossing level points at a switching instant that depends on the code or the output voltage, which the model's switching deck (one group moving at a time) does not see; the goal stays listed in signoff/pending |
@@ -103,3 +107,4 @@ Each failure met while building tansy-steer, with its cause and the fix that wen
 | In the zout bench an instance was both the bias's R1 and a reference unit device | the unit devices were generated with an XR prefix | they are XREF and XSRC; the figures did not change |
 | The datasheet's curves cut their titles at the left edge | titles were never wrapped, and text measured at 100 dpi is about 7 % narrower than in the 90 dpi PNG | titles are wrapped to the figure, measured at the output's resolution, with a test that draws every plot under a long title |
 | The crossing and latch benches took over 4 minutes at the cold corners, and their operating points failed through gmin and source stepping | 30 extracted latches make a bistable operating point | the supplies ramp in 1 ns and the transient starts with `uic` |
+| With VLO taken from a diode copy of the VLO drop, the crossing bench read 80.84 % at ff_cold against 82.53 % | the copy was fed 31.4 uA from the start, so its node came down from VDDA in about 10 ns and VLO was still 80 mV high when the latches switched | the copy carries 200 uA for the first 2 ns: 82.60 % |

@@ -117,6 +117,25 @@ and a VLO overshoot of 1.194 mV, against the 467.5 ns restart of the bias as abo
 EN in the whole DAC, `signoff sim signoff/tansy.toml startup --corner C --samples 0` the same
 day, reads 491.5 ns at ss_hot and 398.8 ns at ff_cold (row enable_start, at most 1000 ns).
 
+## Bias stand-in of the crossing bench
+
+The crossing bench (`benches/crossing.sp`) stands in for the bias with kit devices and ideal
+buffers. Its fixed VLO of VDDA - 0.8 V and its 3.18 kohm VBC drop followed the first-cut bias,
+which put VLO 0.11 V high and VBC 0.13 V low at ss_cold against the diode drops. VLO is now the
+V_SG of a copy of XMPL at 31.4 uA below VDDA, and VBC sits one V_SG of a copy of XMPC at 251 uA
+above VBN. Runs of 2026-12-24, `signoff sim signoff/latch_drv.toml crossing --corner C
+--samples 0` (extracted latch_drv):
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| crossing_pct, new stand-in (%) | 86.91 | 86.96 | 87.86 | 82.60 |
+| crossing_pct, former stand-in (%) | 86.83 | 86.92 | 88.48 | 82.53 |
+
+The former figures are those of the clean-clone run of b405f93, and ff_cold (82.53 %) was rerun
+with the former deck the same day. A first version fed the copy of XMPL with 31.4 uA from the
+start, and its node came down from VDDA so slowly that VLO was still 80 mV high when the latches
+switched (80.84 % at ff_cold), so it now carries 200 uA for the first 2 ns.
+
 ## Cases not run here
 
 - latch_drv and clk_drv at ss_cold_vdda36 (ss, -40 C, VDD 1.08 V, VDDA 3.6 V): the latch

@@ -20,14 +20,27 @@ tt, ss_hot and ff_cold and 0.91 V at ss_cold. At 125.5 uA it reads 0.73 to 0.76 
 0.40 V with the former 25.5 kohm drop. The follower's current still follows IBIAS, so its shift
 under the drivers' charge grows at half current (see the tables).
 
-While EN is low or VDD is absent, XMCB clamps VBC to VSS next to the VBN clamp, and XMCV holds
-the follower's gate through 100 kohm near its level. VBC carries 9.6 pF. While VDDA ramps with
-VDD absent, the clamps' gate is below their threshold for the first 150 ns, so the IBIAS pin
-charges VBC alone, and the cascodes charge the array's drains from the outputs at the rate
-VBC rises. With 2 pF that peak was 8.2 to 10.0 uA against the 7.8 uA of vdda_first_off, and
-with 9.6 pF it is 3.8 to 4.7 uA (`signoff sim signoff/tansy.toml blk_vdda_ramp --corner
-tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2`, 2026-12-24, schematic). The capacitor delays the
-start from EN, because VBC charges from VSS to about 2.2 V on IBIAS (see "Start-up").
+While EN is low or VDD is absent, XMCB clamps VBC to VSS next to the VBN clamp. XMPS, a PMOS
+switch with its gate on the clamps' gate, cuts the VLO drop from VDDA, and XMCV pulls the
+follower's gate to VSS with no current, so VLO falls toward VSS (see "Standby" for the power).
+VBC carries 9.6 pF. While VDDA ramps with VDD absent, the clamps' gate is below their threshold
+for the first 150 ns, so the IBIAS pin charges VBC alone, and the cascodes charge the array's
+drains from the outputs at the rate VBC rises. With 2 pF that peak was 8.2 to 10.0 uA against the
+7.8 uA of vdda_first_off, and with 9.6 pF it was 3.8 to 4.7 uA. With the drop switch and the start
+boost, both off while the clamps' gate follows VDDA, it reads as follows (`signoff sim
+signoff/tansy.toml blk_vdda_ramp --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2` and the
+same bench through `benches/blocks.toml`, 2026-12-24, bias of commit f538959, schematic).
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| vdda_first_off, signoff/tansy.toml (uA) | 4.03 | 4.06 | 4.49 | 3.69 |
+| the same, 11:48 UTC, before the drop switch (uA) | 4.20 | 4.16 | 4.74 | 3.75 |
+| ramp_out_max_ua, benches/blocks.toml (uA) | 3.03 | 2.46 | 3.70 | 3.65 |
+| highest VBN, blocks.toml (mV) | 21.8 | 22.0 | 29.5 | 22.2 |
+| VLO at the end of the ramp, blocks.toml (V) | 2.14 | 2.33 | 2.83 | 1.84 |
+
+VLO never rises above VDDA. The capacitor on VBC delays the start from EN, which the start boost
+makes up (see "Start-up").
 
 ## Operating points
 
@@ -94,6 +107,29 @@ with the former bias). The crossing corners read like their plain corners, becau
 depends on rppd. The power row is held to 2 mW at tt; ff_cold (VDDA 3.6 V) reads higher because
 every branch runs from VDDA.
 
+With the drop switch, the VLO lift and the start boost (bias of commit f538959), `blk_current`
+was run again on 2026-12-24 at ss_hot and ff_cold at both currents, with the VBC capacitor and
+clamp in place (`signoff sim benches/blocks.toml blk_current --corner C --samples 0
+[--at ibias=125.5u]`, schematic):
+
+| figure | ss_hot, 251 uA | ss_hot, 125.5 uA | ff_cold, 251 uA | ff_cold, 125.5 uA |
+|---|---|---|---|---|
+| fs_ma (mA) | 4.0017 | 2.0021 | 4.0038 | 2.0037 |
+| DREF / VBC / VBN (V) | 1.139 / 2.190 / 1.372 | 0.928 / 1.883 / 1.142 | 1.075 / 2.006 / 1.198 | 0.925 / 1.783 / 1.032 |
+| dref_margin_v (V) | 0.098 | 0.117 | 0.247 | 0.263 |
+| cascode_margin_v (V) | 0.095 | 0.482 | 0.907 | 1.195 |
+| off_switch_margin_v (V) | 0.370 | 0.427 | 0.488 | 0.532 |
+| VDDA - VLO (V) | 0.810 | 0.737 | 0.812 | 0.760 |
+| bias and VLO power, IBIAS included (mW) | 1.78 | 0.91 | 2.15 | 1.11 |
+| output current with EN low (nA) | 0.14 | 0.14 | 0.0003 | 0.0003 |
+| vlo_ripple_mv (mV) | 8.8 | 9.1 | 10.3 | 10.6 |
+| vlo_shift_mv (mV) | 26.2 | 42.7 | 18.2 | 28.3 |
+| least cascode V_DS while switching (V) | 0.349 | 0.689 | 1.068 | 1.341 |
+
+Every margin stays positive. XMPS adds 5 to 6 mV to VDDA - VLO at 251 uA, and the detector's
+pull-up adds 1.3 to 3.3 uA to the bias's supply. The switching figures at ss_hot and 251 uA
+(least cascode V_DS while switching 0.349 V) were not run before the VBC capacitor went in.
+
 ## VLO rail
 
 VLO is the low level of the 30 latch drivers' outputs. It is set by a PMOS diode (XMP0) below the
@@ -150,51 +186,73 @@ period, 0 and 255 every period.
 
 ## Start-up
 
+From EN the IBIAS pin alone would charge VBC (9.6 pF) and the units' gates (about 33 pF) from
+VSS, which took 1045 ns at 125.5 uA at ss_hot in the block bench. A start boost now does most of
+that charge. While VBN is below the trip point of XMDT (8 um at the units' 8 um length, against a
+0.5/20 um PMOS pull-up of 1.3 to 3.3 uA), an inverter turns on XMBS, which feeds about 1 mA
+(ss_hot) to 2.3 mA (ff_cold) from VDDA into VBC through XMBE. XMBE's gate is the clamps' gate, so
+the boost is off while EN is low, while VDD is absent and while VDDA rises first. The detector
+trips at 0.16 to 0.41 uA/um, below the units' 1.45 uA/um at 125.5 uA. The charge left on VBC,
+which sits one boosted V_SG above VBN, carries VBN on after the trip, and the loop settles the rest
+with a time constant of about 100 ns at 125.5 uA (ss_hot). Note that the boost is strongest at
+ff_cold, where VBN passes its level: in a copy of the block bench with the nodes written out, the
+output at 125.5 uA reached 4.4 mA 30 ns after EN rose and then settled from above. The logic holds
+code 0 through this, so that current flows in OUTN.
+
+VLO starts near VSS, because XMPS cuts the drop while EN is low. XMLU, an NMOS follower from VDDA
+with its gate on the drop's top, lifts VLO to about one V_TH below its level, and the 38x mirror
+does the rest once VBN is up. The clamps' 250 kohm pull-up is unchanged, so the turn-off after EN
+falls is as before (output below 1 uA 100 ns after EN falls).
+
 `benches/blk_bias_start.sp` starts the current path from EN at code 255 (EN rises at 100 ns)
 and then restarts it after 100 ns of EN low. The whole-DAC figure is the startup bench (row
-enable_start, 1000 ns). Runs of 2026-12-24 at ss_hot, the slowest corner, schematic bias with
-the extracted array and switching core in the whole DAC:
+enable_start, 1000 ns). Runs of 2026-12-24, bias of commit f538959, schematic bias, with the
+extracted array and switching core in the whole DAC:
 
-`signoff sim benches/blocks.toml blk_bias_start --corner ss_hot --samples 0 [--at ibias=125.5u]`
+`signoff sim benches/blocks.toml blk_bias_start --corner C --samples 0 [--at ibias=125.5u]`
 
-`signoff sim signoff/tansy.toml startup --corner ss_hot --samples 0 [--at ibias=125.5u]`
+`signoff sim signoff/tansy.toml startup --corner C --samples 0 [--at ibias=125.5u]`
 
-| bias | block start_ns, 251 / 125.5 uA (ns) | whole DAC start_ns, 251 / 125.5 uA (ns) |
-|---|---|---|
-| diode drops, 2 pF on VBC, no VBC clamp | 528 / 780 | 487.5 / 619.5 |
-| diode drops, 19.2 pF on VBC with XMCB | not run | no value / no value |
-| diode drops, 9.6 pF on VBC with XMCB (as now) | 697 / 1045 | 591.5 / no value |
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| whole DAC start_ns, 251 uA (ns) | 323.0 | 455.5 | 347.2 | 232.4 |
+| whole DAC start_ns, 125.5 uA (ns) | 464.6 | 439.5 | not run | not run |
+| block start_ns, 251 / 125.5 uA (ns) | 365 / 549 | 521 / 508 | 389 / 395 | 285 / 530 |
+| block restart_ns, 251 / 125.5 uA (ns) | 362 / 547 | 515 / 503 | 383 / 393 | 285 / 529 |
+| block VLO within 30 mV, 251 / 125.5 uA (ns) | 450 / 721 | 535 / 846 | 463 / 673 | 375 / 602 |
+| block output 100 ns after EN falls, 251 / 125.5 uA (uA) | 0.53 / 0.52 | 0.69 / 0.64 | 0.80 / 0.73 | 0.41 / 0.41 |
 
-"No value" means that the output had not held its band of 0.5 LSB for long enough when the
-record ended (4.9 ns in band at 125.5 uA with the bias as now), so the start at 2 mA is not
-shown and may exceed 1000 ns. With the former bias the whole DAC started in 491.5 ns at
-ss_hot. The extra time is the charge of VBC from VSS to about 2.2 V on IBIAS, and it doubles
-at half the current. The block bench's start at tt, ss_cold and ff_cold was run only with
-2 pF on VBC (468, 431 and 417 ns at 251 uA, 703, 661 and 640 ns at 125.5 uA).
+Before the boost, with 9.6 pF on VBC, the same benches read 697 / 1045 ns (block) and 591.5 ns /
+no value (whole DAC) at ss_hot at 251 / 125.5 uA. The startup record holds code 200 for 640 ns
+after EN, so a start later than that gives no value. Each whole-DAC startup run took 11 to 14 min
+of wall time on this machine with one other simulation running.
 
 ## Whole DAC at both currents
 
 Runs of 2026-12-24 with `signoff sim signoff/tansy.toml BENCH --corner C --samples 0
-[--at ibias=125.5u]`, schematic bias with the extracted array and switching core, made with
-2 pF on VBC and no VBC clamp, which change no settled level.
+[--at ibias=125.5u]`, schematic bias with the extracted array and switching core. The columns
+"2 pF" were made with 2 pF on VBC and no VBC clamp, the others with the bias of commit f538959.
 
-| figure | tt, 251 uA | ss_hot, 251 uA | tt, 125.5 uA | ss_hot, 125.5 uA | former bias, tt / ss_hot |
-|---|---|---|---|---|---|
-| convert err_lsb (LSB) | 0.0184 | 0.0339 | 0.0400 | 0.0673 | 0.0211 / 0.0385 |
-| convert fs_ma (mA) | 4.0035 | 4.0011 | 2.0038 | 2.0016 | 4.004 / 4.001 |
-| glitch_pvs (pV*s) | not run | 0.478 | not run | not run | 0.435 at ss_hot |
-| settle_ns (ns) | not run | 2.032 | not run | not run | 2.029 at ss_hot |
-| settle bench vlo_ripple_mv (mV) | not run | 35.1 | not run | not run | 37.6 at ss_hot |
+| figure | ss_hot, 251 uA | tt, 125.5 uA | ss_hot, 125.5 uA | 2 pF: tt, 251 uA | 2 pF: ss_hot, 251 uA | 2 pF: tt / ss_hot, 125.5 uA |
+|---|---|---|---|---|---|---|
+| convert err_lsb (LSB) | 0.0314 | 0.0292 | 0.0629 | 0.0184 | 0.0339 | 0.0400 / 0.0673 |
+| convert fs_ma (mA) | 4.0012 | 2.0036 | 2.0016 | 4.0035 | 4.0011 | 2.0038 / 2.0016 |
+| glitch_pvs (pV*s) | 0.494 | not run | not run | not run | 0.478 | not run |
+| settle_ns (ns) | 2.044 | not run | not run | not run | 2.032 | not run |
+| settle bench vlo_ripple_mv (mV) | 35.2 | not run | not run | not run | 35.1 | not run |
 
-The rows function_2ma and full_scale_2ma of `signoff/tansy.toml` read the convert bench at
-125.5 uA. Each adds one convert run a corner (2.3 to 2.5 min on this machine).
+The rows function_2ma and full_scale_2ma are met at tt and ss_hot. settle_ns stays above the 2 ns
+of the stretch row settling, as it was (2.029 ns in the clean-clone run). Each convert run took
+about 2.3 min, the glitch run 2.6 min and the settle run 2.5 min of wall time, with one other
+simulation running.
 
 ## Not run
 
-- The whole-DAC start at 125.5 uA with the bias as now (no value within the record), and the
-  start and the VDDA ramp at the crossing corners.
-- blk_current at ss_hot, ss_cold and ff_cold at 125.5 uA, and the switching figures of
-  blk_current after the VBC capacitor and clamp changed.
+- The whole-DAC start at 125.5 uA at ss_cold and ff_cold, the start and the VDDA ramp at the
+  crossing corners, and blk_current at tt and ss_cold at 125.5 uA.
+- The EN cycle (`blk_en_cycle`) with the bias as now.
+- The output's peak during the start is read only from a copy of the block bench (4.4 mA at
+  ff_cold, 125.5 uA); no bench measures it.
 - Mismatch through signoff; two hand runs at tt of the first cut gave a spread of the 15 LSB
   units of 0.37 % and 0.41 % (seeds 1 and 2).
 - Noise.

@@ -40,25 +40,35 @@ source also feeds the fixture's IBIAS branch and, through VTERM, the termination
 pin's current is the source's less those two. The IBIAS pin's own dissipation, V(IBIAS) times
 its current, is printed beside the total and not counted in it.
 
+With EN low the bias holds its clamps on and switches its VLO reference branch off. XMPS, a
+PMOS switch between VDDA and the VLO drop, has its gate on the clamps' gate, so the drop, XMP0 and
+XMCV's 100 kohm to VSS carry no current, and the follower's gate and VLO sit near VSS. The clamps'
+250 kohm pull-up carries no current either, because nothing pulls its gate down while EN is low
+(3.299994 V at tt against VDDA 3.3 V). The start boost is off, and its detector's output sits at
+VDDA with VBN clamped. The IBIAS current flows through XRIN and the VBC clamp into VSS.
+
 Runs of 2026-12-24, `signoff sim signoff/tansy.toml standby --corner C --samples 0`, transistors
-with the extracted array and switching core (clk_drv, bias, term and the pin buffers schematic):
+with the extracted array and switching core (clk_drv, bias, term and the pin buffers schematic),
+the bias of commit f538959:
 
 | corner | VDD pin (uW) | VDDA pin (uW) | VTERM pin (uW) | standby_uw | IBIAS pin (uW) | CK / CKB peak-to-peak (mV) | CK toggles |
 |---|---|---|---|---|---|---|---|
-| tt | 11.3 | 326.0 | 0.0004 | 337.2 | 232.9 | 0.056 / 0.012 | 0 |
-| ss_hot | 9.6 | 234.8 | 0.0009 | 244.3 | 258.8 | 0.121 / 0.024 | 0 |
-| ff_cold | 13.6 | 447.8 | 0.0005 | 461.4 | 208.2 | 0.033 / 0.007 | 0 |
+| tt | 11.27 | 0.012 | 0.0004 | 11.29 | 35.3 | 0.056 / 0.012 | 0 |
+| ss_hot | 9.54 | 0.048 | 0.0007 | 9.59 | 39.8 | 0.122 / 0.024 | 0 |
+| ss_cold | 9.52 | 0.030 | 0.0003 | 9.55 | 37.6 | 0.058 / 0.011 | 0 |
+| ff_cold | 13.65 | -0.004 | 0.0004 | 13.64 | 31.2 | 0.033 / 0.006 | 0 |
 | limit | | | | 50 | | | |
 
-The clock lines are static at every corner, but the row misses by a factor of 5 to 9. Almost all
-of the VDDA pin's power is the bias block's VLO reference branch: with EN low the clamp's gate
-turns on the pull-down on the follower's gate (VLB), and the branch from VDDA through the 25.5
-kohm drop and the PMOS diode into that pull-down stays on. At tt VTOP sits at 0.81 V, so the drop
-carries 97.5 uA (322 uW). In a 12 ns run of the same deck at tt with a PMOS switch (10 um,
-L 0.45 um, gate on the clamp's gate) added in series with the drop in a copy of the bias block,
-the VDDA and VTERM pins together drew 0.034 uW. The VDD pin's power is the pin buffers: with the data pins held it fell from
-10.8 to 1.7 uW, and with CLK held too to 0.01 uW. The fix belongs in the bias block, and the row
-stays open in signoff/pending until it is made.
+The row is met at every corner, with at least 36 uW of margin. Almost all of what is left is the
+VDD pin's pin buffers, which follow CLK and the data pins: with the data pins held the VDD pin fell
+from 10.8 to 1.7 uW at tt, and with CLK held too to 0.01 uW (runs at tt with the bias before
+XMPS). The ff_cold VDDA figure is a return of 4 nW, within the numerical error of the averaged pin
+currents.
+
+Before XMPS the same bench read 69.8 uW at tt (VDD pin 11.3 uW, VDDA pin 58.6 uW), because XMCV
+pulled the follower's gate to VSS through 100 kohm while the drop and XMP0 fed it from VDDA (VLB at
+1.98 V, about 18 uA). The first-cut bias, with a 25.5 kohm resistor for the drop, read 337, 244
+and 461 uW at tt, ss_hot and ff_cold.
 
 ## Cost
 
@@ -66,3 +76,6 @@ At tt the deck takes 2354 time points over 100 ns (23.5 points a nanosecond) in 
 time for the whole `signoff sim` command, operating point and kit load included, so at most
 34 ms a point. ss_hot took 2389 points in 90 s and ff_cold 56 s. The machine carried one or two
 other simulations during these runs.
+
+With the bias of commit f538959 the deck took 2354, 2385, 2354 and 2379 points at tt, ss_hot,
+ss_cold and ff_cold, in 69, 76, 92 and 86 s of wall time, while other simulations ran on the machine.
