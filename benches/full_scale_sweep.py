@@ -41,8 +41,9 @@ def read_post(path):
     return values
 
 
-def points(folder):
-    """(IBIAS in uA, full scale in mA, worst level error in LSB) of every run, by rising IBIAS."""
+def points(folder, expect=None):
+    """(IBIAS in uA, full scale in mA, worst level error in LSB) of every run, by rising IBIAS.
+    With expect (uA values), a run that is missing fails."""
     runs = sorted(Path(folder).glob("*_ibias_*"))
     rows, corners = [], set()
     for run in runs:
@@ -56,7 +57,22 @@ def points(folder):
         raise SweepError(f"{folder}: a sweep needs two bias currents or more, found {len(rows)}")
     if len(corners) != 1:
         raise SweepError(f"{folder}: runs of more than one corner ({', '.join(sorted(corners))})")
+    if expect is not None:
+        missing = sorted(set(expect) - {row[0] for row in rows})
+        if missing:
+            raise SweepError(f"{folder}: no run at {', '.join(f'{value:g}' for value in missing)} uA")
     return corners.pop(), sorted(rows)
+
+
+def microamps(text):
+    """IBIAS values as given to signoff, 125.5u,251u, in uA."""
+    values = []
+    for item in text.split(","):
+        match = re.fullmatch(r"([0-9.]+)u", item.strip())
+        if not match:
+            raise SweepError(f"{item!r} is not a current in uA such as 125.5u")
+        values.append(float(match[1]))
+    return values
 
 
 def ideal_ma(ibias_ua):
@@ -90,8 +106,8 @@ def plot(corner, rows, out, run):
     print(f"full scale sweep: wrote {out}", flush=True)
 
 
-def record(folder, out, png, command_text):
-    corner, rows = points(folder)
+def record(folder, out, png, command_text, expect=None):
+    corner, rows = points(folder, expect)
     lines = ["# Full scale against IBIAS", "",
              f"Runs of {datetime.date.today()}: `{command_text}`, the convert deck at {corner} with no",
              "mismatch, transistors with the extracted array and switching core and the schematic bias.",
@@ -115,9 +131,11 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--png")
     parser.add_argument("--command", default="make full-scale-sweep")
+    parser.add_argument("--expect", help="every IBIAS of the sweep, as given to signoff: 125.5u,251u")
     args = parser.parse_args(argv)
     try:
-        record(args.folder, args.out, args.png, args.command)
+        expect = microamps(args.expect) if args.expect else None
+        record(args.folder, args.out, args.png, args.command, expect)
     except SweepError as error:
         print(f"full scale sweep: {error}", flush=True)
         return 1

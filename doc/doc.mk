@@ -38,6 +38,8 @@ supply-rejection: $(GDS)
 # full scale against IBIAS at tt from the convert deck, outside CI
 FS_SWEEP_IBIAS ?= 125.5u,150u,175u,200u,225u,251u
 full-scale-sweep: build
-	signoff sim signoff/tansy.toml convert --corner tt --samples 0 --at ibias=$(FS_SWEEP_IBIAS) -j 2 --out build/fs_sweep
-	$(PYTHON) benches/full_scale_sweep.py build/fs_sweep/spec/convert --out doc/runs/full_scale_range.md \
-	  --png doc/plots/full_scale_tt.png --command "make full-scale-sweep"
+	@echo "The 4 mA rows miss below 251 uA and the 2 mA rows above 125.5 uA, so signoff's status is"
+	@echo "not read here; the record fails on any run that left no figures."
+	-signoff sim signoff/tansy.toml convert --corner tt --samples 0 --at ibias=$(FS_SWEEP_IBIAS) -j 2 --out build/fs_sweep
+	$(PYTHON) benches/full_scale_sweep.py build/fs_sweep/spec/convert --expect $(FS_SWEEP_IBIAS) \
+	  --out doc/runs/full_scale_range.md --png doc/plots/full_scale_tt.png --command "make full-scale-sweep"

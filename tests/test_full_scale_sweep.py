@@ -86,3 +86,17 @@ def test_one_point_or_mixed_corners_fail(tmp_path):
 
 def test_main_fails_on_empty_folder(tmp_path):
     assert sweep.main([str(tmp_path), "--out", str(tmp_path / "out.md")]) == 1
+
+
+def test_expected_run_missing_fails(tmp_path):
+    make_run(tmp_path, "tt_ibias_125.5u", 2.0)
+    make_run(tmp_path, "tt_ibias_251u", 4.0)
+    assert len(sweep.points(tmp_path, [125.5, 251])[1]) == 2
+    with pytest.raises(sweep.SweepError, match="no run at 150 uA"):
+        sweep.points(tmp_path, [125.5, 150, 251])
+
+
+def test_microamps_parses_signoff_values():
+    assert sweep.microamps("125.5u,251u") == [125.5, 251.0]
+    with pytest.raises(sweep.SweepError):
+        sweep.microamps("125.5u,0.25m")
