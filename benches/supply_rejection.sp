@@ -162,8 +162,10 @@ xcore tm0 tm1 tm2 tm3 tm4 tm5 tm6 tm7 tm8 tm9 tm10 tm11 tm12 tm13 tm14
 .nodeset v(xcore.xll14.m)={vdda * tl14} v(xcore.xll14.mb)={vdda * (1 - tl14)} v(xcore.xll14.s)={vdda * (1 - tl14)} v(xcore.xll14.sb)={vdda * tl14}
 + v(xcore.xll14.as)={vdda * tl14} v(xcore.xll14.asb)={vdda * (1 - tl14)} v(xcore.gpl14)={vdda - 0.8 * (1 - tl14)} v(xcore.gnl14)={vdda - 0.8 * tl14}
 
-* Give Newton room to converge from the nodesets.
-.options itl1=500
+* Give Newton room to converge from the nodesets, and step the sources instead of gmin.
+* At ss_hot dynamic gmin stepping settled every master at its balance (M = MB = 1.43 V) with
+* both switch gates at VDDA; source stepping keeps each latch at its line's level.
+.options itl1=500 gminsteps=0
 
 .control
 set wr_singlescale

@@ -121,3 +121,7 @@ full nodeset did not hold.
 Fix: nodesets on the master, slave, output stage and both switch gates of every latch, gmin
 stepping left on, the latch levels checked before any figure is read, and the estimate run with
 resistor mismatch alone (MOS nominal).
+At ss_hot the same deck then failed its latch check at every code: gmin stepping left every
+master at its balance (M = MB = 1.43 V) and both switch gates at VDDA, while the nodesets held at
+tt. The deck now steps the sources instead (`gminsteps=0`, as in the noise deck), which kept
+latch 0 at its line's level at ss_hot in a hand run of the code 0 deck.
