@@ -58,23 +58,74 @@ You can bring VDDA up before VDD. With VDD absent or EN low the bias clamp holds
 while VDDA rises to 3.6 V with VDD absent, the largest current of the 30 sources is at most
 2.11 uA at every corner against the limit of 7.8 uA, half an LSB (row vdda_first_off). Keep EN low until both supplies are within their ranges.
 
-### Bias current
+### Bias current and full-scale range
 
-Drive IBIAS with 251 uA into the pin from a source referred to VDDA. The benches use an ideal
-current source from VDDA with 10 Mohm and 1 pF across it. The sixteenth MSB source, 16 units, is
-the reference of the bias mirror, so one unit carries IBIAS / 16 and the full scale is 255 / 16 of
-IBIAS (4.0 mA at 251 uA). An error in IBIAS moves the full scale by the same fraction. With EN
-low, IBIAS is held below VDDA.
+Drive IBIAS with 125.5 to 251 uA into the pin from a source referred to VDDA. The benches use an
+ideal current source from VDDA with 10 Mohm and 1 pF across it. The sixteenth MSB source, 16
+units, is the reference of the bias mirror, so one unit carries IBIAS / 16 and the full scale is
+255 / 16 of IBIAS: 2.0 mA at 125.5 uA and 4.0 mA at 251 uA. An error in IBIAS moves the full scale
+by the same fraction. With EN low, IBIAS is held below VDDA.
+
+The two drops of the bias (the cascode gate above the reference and the latches' low rail VLO
+below VDDA) are the V_SG of PMOS diodes, so they move by less than 0.1 V over the range where a
+resistor's drop would halve. The headroom margins of the current path stay positive at both ends
+of the range. The least is at ss_hot with 251 uA, 0.095 V on the cascodes and 0.098 V on the
+sources, and the off switch keeps at least 0.37 V below its threshold (current path block bench,
+`signoff sim benches/blocks.toml blk_current --corner C --samples 0 [--at ibias=125.5u]`,
+2026-12-24, schematic bias, ss_hot and ff_cold, in doc/runs/current_path.md).
+
+![Full scale against IBIAS at tt](plots/full_scale_tt.png)
+
+| IBIAS (uA) | 125.5 | 150 | 175 | 200 | 225 | 251 |
+|---|---|---|---|---|---|---|
+| full scale (mA) | 2.0036 | 2.3939 | 2.7924 | 3.1907 | 3.5890 | 4.0033 |
+| error against 255/16 x IBIAS (%) | +0.17 | +0.14 | +0.12 | +0.10 | +0.09 | +0.08 |
+| worst level error (LSB) | 0.025 | 0.021 | 0.020 | 0.015 | 0.013 | 0.012 |
+
+The table and the plot come from the convert deck at tt with no mismatch (`make
+full-scale-sweep`, 2026-12-24, transistors with the extracted array and switching core,
+doc/runs/full_scale_range.md). The rows function_2ma and full_scale_2ma hold the convert deck at
+125.5 uA at every corner (see Results). Every other row is judged at 251 uA, so the dynamic
+figures (SFDR, glitch, settling) at lower currents are not specified.
 
 ### Enable and start-up
 
-Raise EN with CLK running. EN low turns the bias off and resets the logic at once. The logic
-leaves reset on the second CLK rise after EN rises, and until then it holds code 0, which steers
-the whole current into OUTN. The bias starts when EN rises. The output is within 0.5 LSB of its
-code (200), and stays there, 403 ns (ff_cold) to 492 ns (ss_hot) after EN rises, against the
-limit of 1000 ns (row enable_start). VBN settles into the 42 pF of unit gates with a time constant
-of about 55 ns, and that sets the start-up (startup deck at tt with VBN saved, `signoff sim`,
-2026-12-23, transistors with the extracted array).
+Raise EN with CLK running. The logic leaves reset on the second CLK rise after EN rises, and
+until then it holds code 0, which steers the whole current into OUTN. The bias starts when EN
+rises: a start boost charges the cascode gate and the 42 pF of unit gates from VDDA until VBN
+nears its level, and the IBIAS loop settles the rest. The output is within 0.5 LSB of its code
+(200), and stays there, 232 ns (ff_cold) to 456 ns (ss_hot) after EN rises, against the limit of 1000 ns (row
+enable_start, 251 uA). At 125.5 uA the whole DAC started in 464.6 ns at tt and 439.5 ns at ss_hot
+(startup deck with `--at ibias=125.5u`, 2026-12-24, transistors with the extracted array and
+switching core). The boost is strongest at ff_cold: there the output current at 125.5 uA
+overshoots to about 4.4 mA some 30 ns after EN rises and then settles from above (block bench,
+schematic). The logic holds code 0 until then, so that current flows in OUTN.
+
+### Standby
+
+Pull EN low to enter standby. The bias clamps its gate lines to VSS and switches off the VLO
+reference, the clock driver stops CK low and CKB high, and the logic stops its own clocks with
+kit clock gates after its EN synchroniser. Every latch keeps its last state at a rail, so nothing
+toggles and no static current flows. CLK may keep running, and IBIAS may stay on: its current
+then flows through the pin's 0.5 kohm into the clamp.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| VDD pin (uW) | 11.27 | 9.54 | 9.52 | 13.65 | |
+| VDDA pin (uW) | 0.012 | 0.048 | 0.030 | below 0.01 | |
+| standby_uw, both pins (uW) | 11.29 | 9.59 | 9.55 | 13.64 | 50 |
+| IBIAS pin's own dissipation, not counted (uW) | 35.3 | 39.8 | 37.6 | 31.2 | |
+
+The standby deck runs the whole DAC with EN low, CLK at 250 MHz and codes 0 and 255 in turn on
+D, and averages each pin's power over 15 clock periods (`signoff sim signoff/tansy.toml standby
+--corner C --samples 0`, 2026-12-24, transistors with the extracted array and switching core,
+doc/runs/standby.md). The VDD power is the pin buffers following CLK and D; with D and CLK held
+it falls below 0.1 uW. The routed logic draws no current in simulation, and the flow estimates
+it at 55.4 uW with EN low and CLK running (row standby_logic, typical Liberty), so the goal
+standby_total_uw reads 66.7 uW at tt against 150 uW.
+
+The output current falls below 1 uA within 100 ns after EN falls (block bench). To leave
+standby, raise EN as above. The EN cycle with CLK running is recorded in doc/runs/crossings.md.
 
 ### Clock and data timing
 
