@@ -244,8 +244,7 @@ Revision 3
 
 The plan's third revision, which draws the switching core and adds the modes, was reviewed
 against the project's records and the clean-clone run of f1031aa, by reading and hand
-calculation. R21 and R22 concern the modes, which come after the drawn core; until then they
-stand in ``signoff/pending`` as ``full_scale_range`` and ``standby``.
+calculation. R21 and R22 concern the modes, which were built after the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -290,18 +289,28 @@ stand in ``signoff/pending`` as ``full_scale_range`` and ``standby``.
        conducts.
      - high
      - The bias holds R11 and the off switch's margin over the whole range, printed at 125.5
-       and 251 uA at the bias crossings, or the range narrows.
-     - Later: the full-scale range of the modes (block bench margins at both currents and the
-       2 mA rows), pending row ``full_scale_range``.
+       and 251 uA at the bias crossings, or the range narrows. Both drops are now the V_SG of
+       PMOS diodes, and a start boost charges VBC from EN so that the start at 125.5 uA stays
+       within the enable row.
+     - ``blk_current`` at both currents (``doc/runs/current_path.md``, schematic bias): least
+       margins 0.098 V (DREF) and 0.095 V (cascode) at ss_hot and 251 uA, 0.117 and 0.482 V
+       at 125.5 uA, the off switch at least 0.364 V below its threshold at every crossing; the
+       rows ``function_2ma`` and ``full_scale_2ma`` at every corner, and the full scale against
+       IBIAS at tt (``make full-scale-sweep``, 2.0036 to 4.0033 mA).
    * - R22
      - With EN low the logic's 40 registers still clock (0.69 mW of its 0.92 mW), d_cosim draws
        nothing, and subtracting I x VDDA for the IBIAS source also removes what IBIAS burns
        on chip.
      - high
-     - The logic stops its own clock with a kit clock gate after its EN synchroniser, clk_drv
-       stops CK and CKB, and a goal adds the routed logic's EN-low power to the transistors'
-       standby figure; the IBIAS source's own (VDDA - V_IBIAS) x I is excluded.
-     - Later: the standby row and its goal of the modes, pending row ``standby``.
+     - The logic stops its own clocks with kit clock gates after its EN synchroniser (five
+       gates, so that the line registers keep their setup slack), clk_drv stops CK and CKB, and
+       a goal adds the routed logic's EN-low power to the transistors' standby figure; the
+       standby row is the power at the VDD and VDDA pins, so the IBIAS source and pin are not
+       counted, and the pin's own dissipation is printed beside it.
+     - The ``standby`` row at every corner (9.6 to 13.6 uW in the runs of
+       ``doc/runs/standby.md``, mostly pin buffers, after the VLO reference was switched off
+       with EN low) and ``standby_logic`` from the flow (55.4 uW at tt); the goal
+       ``standby_total_uw`` reads 66.7 uW against 150 uW.
    * - R23
      - The drawn latch writes its master more slowly, so the setup that the flow's SDC stands
        on grows and the setup slack (0.170 ns) can go negative.
