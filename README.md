@@ -3,14 +3,16 @@
 tansy-steer is an 8-bit, 250 MS/s segmented current-steering transmit DAC for the I or Q
 baseband path of a radio on IHP SG13G2. It steers 4 mA full scale (255 units of 15.69 uA)
 differentially into two on-chip 50 ohm rppd terminations returned to VDDA, with no trim and no
-calibration. The four MSBs drive 15 thermometer sources of 16 units each, placed and switched in
+calibration. The full scale follows the IBIAS pin from 2 to 4 mA (125.5 to 251 uA), the FMT pin
+selects offset binary or two's complement, and EN low puts the DAC in standby with every clock
+stopped. The four MSBs drive 15 thermometer sources of 16 units each, placed and switched in
 the quad-quadrant (Q2) random-walk order of "A 10-bit 2GHz Current-Steering CMOS D/A Converter"
 (Yuan, Ni, Shi, Dai; sections II and IV); the four LSBs drive 15 single units in the array's centre
 row. Sources and switches are cascoded thick-oxide devices (sg13_hv), and each switch pair is
 driven by a clocked low-swing latch with a raised crossing point.
 
 ```
- D[7:0],EN --> tansy_logic (SystemVerilog, d_cosim) -- TM[14:0],TL[14:0] --> latch_drv x30 -- GP/GN --> steer_msb x15 --+
+ D,FMT,EN  --> tansy_logic (SystemVerilog, d_cosim) -- TM[14:0],TL[14:0] --> latch_drv x30 -- GP/GN --> steer_msb x15 --+
  CLK --+-----> registers launch on CLK rise                       ^ CK/CKB                   steer_lsb x15 --+ OUTP/OUTN
        +-----> clk_drv (1.2 V to VDDA, balanced) -----------------+                             ^            +--> term: 2 x 50 ohm rppd to VTERM
  IBIAS,EN --> bias -- VBN, VBC, VLO --> src_array: 16 x 17 units, MSB sources in Q2 order, LSB row at the centre
