@@ -125,7 +125,11 @@ it at 55.4 uW with EN low and CLK running (row standby_logic, typical Liberty), 
 standby_total_uw reads 66.7 uW at tt against 150 uW.
 
 The output current falls below 1 uA within 100 ns after EN falls (block bench). To leave
-standby, raise EN as above. The EN cycle with CLK running is recorded in doc/runs/crossings.md.
+standby, raise EN as above. In the whole DAC with CLK running, 100 ns of EN low at code 200 ends
+with the output back within 0.5 LSB 429 ns (ss_hot) and 647 ns (ff_cold) after EN rises
+(`signoff sim benches/blocks.toml blk_en_cycle --corner C --samples 0`, 2026-12-24,
+doc/runs/crossings.md). At ff_cold the start boost makes the output overshoot by 19 % and
+settle from above, which sets that time.
 
 ### Clock and data timing
 

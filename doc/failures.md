@@ -109,6 +109,7 @@ Each failure met while building tansy-steer, with its cause and the fix that wen
 | The datasheet's curves cut their titles at the left edge | titles were never wrapped, and text measured at 100 dpi is about 7 % narrower than in the 90 dpi PNG | titles are wrapped to the figure, measured at the output's resolution, with a test that draws every plot under a long title |
 | The crossing and latch benches took over 4 minutes at the cold corners, and their operating points failed through gmin and source stepping | 30 extracted latches make a bistable operating point | the supplies ramp in 1 ns and the transient starts with `uic` |
 | With VLO taken from a diode copy of the VLO drop, the crossing bench read 80.84 % at ff_cold against 82.53 % | the copy was fed 31.4 uA from the start, so its node came down from VDDA in about 10 ns and VLO was still 80 mV high when the latches switched | the copy carries 200 uA for the first 2 ns: 82.60 % |
+| In the EN cycle at ff_cold the output overshot by 19 % 30 ns after EN rose and took 647 ns to settle within 0.5 LSB (429 ns at ss_hot) | the start boost feeds 2.3 mA into VBC at ff_cold against 1 mA at ss_hot, and VBN passes its level by 50 mV before the detector trips and the charge on VBC is spent | not fixed: the restart is within the 1000 ns of the enable row at both corners; a detector that trips lower at the fast corner, or a boost current set from IBIAS, would cut the tail |
 
 ## Supply rejection operating point off its code
 

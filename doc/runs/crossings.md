@@ -117,6 +117,26 @@ and a VLO overshoot of 1.194 mV, against the 467.5 ns restart of the bias as abo
 EN in the whole DAC, `signoff sim signoff/tansy.toml startup --corner C --samples 0` the same
 day, reads 491.5 ns at ss_hot and 398.8 ns at ff_cold (row enable_start, at most 1000 ns).
 
+With the bias's start boost, VLO drop switch and VLO lift (the bias of commit a4ef9ab), the EN
+cycle was run at ss_hot and ff_cold on 2026-12-24 with `signoff sim benches/blocks.toml
+blk_en_cycle --corner C --samples 0 --out build/en_cycle/C` (cells as listed in
+`benches/blocks.toml`, 251 uA). EN falls 69 ns into the record and rises at 170 ns with CLK
+running, at code 200.
+
+| figure | ss_hot | ff_cold |
+|---|---|---|
+| restart_ns, EN rise to the output within 0.5 LSB and staying (ns) | 429.07 | 647.06 |
+| vlo_restart_ns (ns) | 287.4 | 34.1 |
+| VLO overshoot (mV) | 73.6 | 23.4 |
+| lsb_mv (mV) | 1.727 | 1.419 |
+| output at code 200 before EN falls / 30 ns after EN rises / settled (mV) | 125.25 / 0 / 125.25 | 102.86 / 122.15 / 102.86 |
+
+Every latch came back to its code and the output settled, within the 1000 ns of the enable row at
+both corners. At ff_cold the start boost carries VBN 50 mV past its level (1.248 V against
+1.198 V 30 ns after EN rises), so the output overshoots by 19 % and settles from above with the
+IBIAS loop's time constant of about 100 ns; that tail sets the 647 ns. At ss_hot the output
+rises without overshoot. Each run took about 20 minutes of wall time with four other simulations on the machine.
+
 ## Bias stand-in of the crossing bench
 
 The crossing bench (`benches/crossing.sp`) stands in for the bias with kit devices and ideal
@@ -140,5 +160,5 @@ switched (80.84 % at ff_cold), so it now carries 200 uA for the first 2 ns.
 
 - latch_drv and clk_drv at ss_cold_vdda36 (ss, -40 C, VDD 1.08 V, VDDA 3.6 V): the latch
   bench's own crossing, recorded with the latch timing.
-- The whole-DAC EN cycle at corners other than ss_hot (ff_cold was not run with the clock gate).
+- The whole-DAC EN cycle at tt and ss_cold.
 - Mismatch at any crossing.
