@@ -47,12 +47,14 @@ Other figures name their own runs.
 VDD feeds the logic, the pin buffers and the low side of the level shifters. VDDA feeds the
 sources, the switches, the latches and the bias, and VTERM must be tied to it. The benches feed
 both supplies from ideal sources. The differential output rejects common-mode ripple on VDDA,
-but a change of the full-scale current does not cancel. An `.ac` estimate at tt (transistors with
-the extracted array and switching core, resistor mismatch from one fixed-seed draw, MOS nominal,
-`make supply-rejection`, 2026-12-24) gives 79 dB from VDDA to the differential output at 1 kHz,
-44 dB at 1 MHz and 29 dB at 100 MHz at codes 0 and 255, and 92 dB or more at 1 MHz at code 128.
-From VDD it is 105 dB or more at every code. Decouple VDDA well below 100 MHz. The figures are
-in doc/runs/supply_rejection.md; ss_hot was not run.
+but a change of the full-scale current does not cancel. An `.ac` estimate (transistors with the
+extracted array and switching core, resistor mismatch from one fixed-seed draw, MOS nominal,
+`make supply-rejection SUPPLY_CORNERS="tt ss_hot"`, 2026-12-24) gives from VDDA to the
+differential output, at codes 0 and 255, 79 dB (tt) and 78 dB (ss_hot) at 1 kHz, 43 to 44 dB at
+1 MHz and 33 to 36 dB at 100 MHz. At code 128 it is 90 dB or more at 1 MHz. From VDD it is 99 dB
+or more at every code and frequency. Decouple VDDA well below 100 MHz. The figures are an
+estimate, because the ripple on a clocked DAC's supply also mixes with the code, which `.ac`
+does not see; they are in doc/runs/supply_rejection.md.
 
 You can bring VDDA up before VDD. With VDD absent or EN low the bias clamp holds the sources off:
 while VDDA rises to 3.6 V with VDD absent, the largest current of the 30 sources is at most
