@@ -63,8 +63,11 @@ XCLB VLB VDDA cap_cmim w=80u l=80u
 * follower's gate held low while disabled, so VLO never starts above its level
 * With XMPS off no current flows, and VLO falls toward VSS while EN is low. The 100 kohm rhigh
 * limits the current while EN falls and XMPS turns off.
-XRCV VLB NCV VSS rhigh w=0.5u l=33.8u b=0
-XMCV NCV NCL VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMCV VLB NCL NCV VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* The resistor sits below the switch: above it, its far end floated on the open switch while EN
+* was high, and the whole DAC's transient operating point stopped on a singular matrix there
+* with some mismatch draws.
+XRCV NCV VSS VSS rhigh w=0.5u l=33.8u b=0
 
 * follower bias, 38x mirror from VDDA: 298 uA
 * 0.25 uA/um at L 0.45 (tt, V_SB 0, V_DS 0.6): gm/ID 16

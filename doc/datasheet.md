@@ -113,18 +113,20 @@ then flows through the pin's 0.5 kohm into the clamp.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| VDD pin (uW) | 11.27 | 9.54 | 9.52 | 13.65 | |
-| VDDA pin (uW) | 0.012 | 0.048 | 0.030 | below 0.01 | |
-| standby_uw, both pins (uW) | 11.29 | 9.59 | 9.55 | 13.64 | 50 |
+| VDD pin (uW) | 24.83 | 19.05 | 19.20 | 31.20 | |
+| VDDA pin (uW) | 0.012 | 0.041 | 0.037 | 0.011 | |
+| standby_uw, both pins (uW) | 24.84 | 19.09 | 19.24 | 31.21 | 50 |
 | IBIAS pin's own dissipation, not counted (uW) | 35.3 | 39.8 | 37.6 | 31.2 | |
 
 The standby deck runs the whole DAC with EN low, CLK at 250 MHz and codes 0 and 255 in turn on
 D, and averages each pin's power over 15 clock periods (`signoff sim signoff/tansy.toml standby
---corner C --samples 0`, 2026-12-24, transistors with the extracted array and switching core,
-doc/runs/standby.md). The VDD power is the pin buffers following CLK and D; with D and CLK held
-it falls below 0.1 uW. The routed logic draws no current in simulation, and the flow estimates
-it at 55.4 uW with EN low and CLK running (row standby_logic, typical Liberty), so the goal
-standby_total_uw reads 66.7 uW at tt against 150 uW.
+--corner C --samples 0`, transistors with the extracted array and switching core). The table
+comes from the clean-clone run named in Results. The VDD power is the pin buffers following CLK
+and D. With the sg13g2_buf_1 that CLK had before (doc/runs/standby.md) the VDD pin read 11.3 uW
+at tt, so the sg13g2_buf_8 on CLK, the only change to the pin buffers between the two runs,
+accounts for the rest. With D and CLK held it fell below 0.1 uW in that earlier run. The routed logic draws no current in simulation, and the flow estimates it at 55.4 uW
+with EN low and CLK running (row standby_logic, typical Liberty), so the goal standby_total_uw
+reads 80.2 uW at tt against 150 uW.
 
 The output current falls below 1 uA within 100 ns after EN falls (block bench). To leave
 standby, raise EN as above. In the whole DAC with CLK running, 100 ns of EN low at code 200 ends
