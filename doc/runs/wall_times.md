@@ -219,6 +219,36 @@ was not taken, for three reasons:
   resolved. With Newton and stepping tried first, the same ramp left an operating point of all
   zeros and the run stopped.
 
+## Clean-clone run of commit bb5552b (the modes)
+
+`.ci/run` on a fresh clone of commit bb5552b beside ../shared, with an empty HOME, on 2026-12-24 on
+this 8-core machine with no other simulation on it for its first 75 minutes: exit 2 after 5765 s
+(96 minutes), over the 80-minute cap. latch_drv, src_array, steer_lsb and steer_msb ended SIGNOFF
+PASS. tansy ended SIGNOFF FAIL: 23 of 24 spec items passed and its three faults were caught, but
+dnl gave no value on 3 of its 8 runs. At tt and ff_cold, sample 1, the operating point stopped
+within a minute on a singular matrix at the bias's hold resistor XRCV. At ss_cold, sample 2,
+every one of XSPICE's operating-point passes fell back to the 2 us transient op, and the run
+aborted after 75 minutes, which set the wall time. The 88 runs summed 348.6 core-minutes
+(`python3 benches/wall_times.py ../tansy-ci/build/signoff`):
+
+| bench | core-minutes |
+|---|---|
+| dnl (8 runs, two of them stopped in a minute) | 169.9 |
+| sfdr (4) | 52.2 |
+| startup (4) | 44.5 |
+| convert (8: 4 mA and 2 mA) | 20.2 |
+| faults (lsb_slave_load's 8 model runs, swapped_msb_outputs, q2_map_slip, drain_on_next_track) | 15.9 |
+| model (8) | 14.9 |
+| glitch (4) | 13.8 |
+| standby (4) | 6.2 |
+| crossing, settle, flow, blk_vdda_ramp, DRC, LVS, extraction | 11.0 |
+| all | 348.6 |
+
+The hold resistor now sits below its switch (commit 2aee789). With it, hand runs of the two
+decks that stopped converged by gmin stepping, and `signoff sim signoff/tansy.toml dnl --corner
+tt --samples 2 -j 2` read 0.049 and 0.033 LSB with no transient operating point. No clean-clone
+run was made of that commit.
+
 ## Clean-clone run of commit 2ca01b8 (the model's unit sigma from copies)
 
 `.ci/run` on a fresh clone of commit 2ca01b8 beside ../shared, with an empty HOME, on 2026-12-24 on
