@@ -121,7 +121,8 @@ then flows through the pin's 0.5 kohm into the clamp.
 The standby deck runs the whole DAC with EN low, CLK at 250 MHz and codes 0 and 255 in turn on
 D, and averages each pin's power over 15 clock periods (`signoff sim signoff/tansy.toml standby
 --corner C --samples 0`, transistors with the extracted array and switching core). The table
-comes from the clean-clone run named in Results. The VDD power is the pin buffers following CLK
+comes from the clean-clone run of commit bb5552b on 2026-12-24, which failed on the dnl row, so
+the Results table below still names an earlier run. The VDD power is the pin buffers following CLK
 and D. With the sg13g2_buf_1 that CLK had before (doc/runs/standby.md) the VDD pin read 11.3 uW
 at tt, so the sg13g2_buf_8 on CLK, the only change to the pin buffers between the two runs,
 accounts for the rest. With D and CLK held it fell below 0.1 uW in that earlier run. The routed logic draws no current in simulation, and the flow estimates it at 55.4 uW
