@@ -307,8 +307,8 @@ calculation. R21 and R22 concern the modes, which were built after the drawn cor
        a goal adds the routed logic's EN-low power to the transistors' standby figure; the
        standby row is the power at the VDD and VDDA pins, so the IBIAS source and pin are not
        counted, and the pin's own dissipation is printed beside it.
-     - The ``standby`` row at every corner (19.1 to 31.2 uW in the clean-clone run named in
-       the datasheet, almost all of it the VDD pin buffers, after the VLO reference was switched
+     - The ``standby`` row at every corner (19.1 to 31.2 uW in the clean-clone run of bb5552b, which failed on
+       the dnl row, almost all of it the VDD pin buffers, after the VLO reference was switched
        off with EN low; ``doc/runs/standby.md`` has the steps) and ``standby_logic`` from the
        flow (55.4 uW at tt); the goal ``standby_total_uw`` reads 80.2 uW against 150 uW.
    * - R23
