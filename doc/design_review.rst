@@ -307,10 +307,11 @@ calculation. R21 and R22 concern the modes, which were built after the drawn cor
        a goal adds the routed logic's EN-low power to the transistors' standby figure; the
        standby row is the power at the VDD and VDDA pins, so the IBIAS source and pin are not
        counted, and the pin's own dissipation is printed beside it.
-     - The ``standby`` row at every corner (19.1 to 31.2 uW in the clean-clone run of bb5552b, which failed on
-       the dnl row, almost all of it the VDD pin buffers, after the VLO reference was switched
-       off with EN low; ``doc/runs/standby.md`` has the steps) and ``standby_logic`` from the
-       flow (55.4 uW at tt); the goal ``standby_total_uw`` reads 80.2 uW against 150 uW.
+     - The ``standby`` row at every corner (19.1 to 31.2 uW in the clean-clone run of 94254f0,
+       almost all of it the VDD pin buffers, after the VLO reference was switched off with EN
+       low; ``doc/runs/standby.md`` has the steps) and ``standby_logic`` from the flow (55.4 uW
+       at tt); the goal ``standby_total_uw`` adds the worst corner's row and reads 86.6 uW
+       against 150 uW.
    * - R23
      - The drawn latch writes its master more slowly, so the setup that the flow's SDC stands
        on grows and the setup slack (0.170 ns) can go negative.

@@ -45,6 +45,11 @@ SOURCES = {
     "zout_lsb": "extracted steer_lsb",
     "crossing": "extracted latch_drv",
     "total_power_mw": "transistors and routed layout",
+    "function_2ma": "transistors, extracted array",
+    "full_scale_2ma": "transistors, extracted array",
+    "standby": "transistors, extracted array",
+    "standby_logic": "routed layout",
+    "standby_total_uw": "transistors and routed layout",
 }
 
 # The whole-DAC rows are labelled by the cells that the tansy configuration takes from their
@@ -66,7 +71,8 @@ LEGEND = {
     "extracted steer_msb": "the drawn steer_msb alone, extracted",
     "extracted steer_lsb": "the drawn steer_lsb alone, extracted",
     "extracted latch_drv": "the drawn latch_drv alone, extracted, in its MSB and LSB variants",
-    "transistors and routed layout": "the power row and the routed logic's estimate added",
+    "transistors and routed layout": "a transistor row (power, standby) and the routed logic's "
+                                     "estimate added",
 }
 
 # rows whose figure no SPICE corner bears on, shown in the first corner's column
@@ -76,7 +82,7 @@ UNITS = {"mw": "mW", "uw": "uW", "db": "dB", "dbc": "dBc", "ns": "ns", "ps": "ps
          "ma": "mA", "lsb": "LSB", "pvs": "pV*s"}
 STATUSES = ("pass", "fail", "error")
 VERDICTS = ("PASS", "OPEN", "PARTIAL", "FAIL")
-WHERE = re.compile(r"(\S+)(?: sample (\d+))?")
+WHERE = re.compile(r"(\S+)(?: sample (\d+))?((?: [A-Za-z_]\w*=[^\s=]+)*)")
 
 
 class ResultsError(RuntimeError):
@@ -229,7 +235,10 @@ def read_report(path):
 
 
 def read_values(path):
-    """{row: {(corner, sample): [values]}} and {row: {netlist}} from spec/values.csv."""
+    """{row: {(corner, sample, conditions): [values]}} and {row: {netlist}} from spec/values.csv.
+
+    conditions is the text after the corner and sample, such as 'ibias=125.5u', or ''.
+    """
     values, netlists = {}, {}
     try:
         with open(path, newline="") as stream:
@@ -250,7 +259,8 @@ def read_values(path):
         if not found or not math.isfinite(value):
             raise ResultsError(f"{path}:{number}: '{','.join(line)}' is not a corner and a number")
         sample = int(found.group(2)) if found.group(2) else None
-        values.setdefault(row, {}).setdefault((found.group(1), sample), []).append((value, unit))
+        key = (found.group(1), sample, found.group(3).strip())
+        values.setdefault(row, {}).setdefault(key, []).append((value, unit))
         netlists.setdefault(row, set()).add(netlist)
     return values, netlists
 
@@ -282,17 +292,18 @@ def row_status(report, row):
 def figures_of(report, values, netlists, config, row, said=""):
     """{corner: [values, by sample]} of a row, each sample's worst, checked against the report."""
     name = row["name"]
-    if row.get("at") or row.get("statistic", "worst") != "worst":
-        raise ResultsError(f"row {name}: conditions (at) and statistics are not tabulated")
+    if row.get("statistic", "worst") != "worst":
+        raise ResultsError(f"row {name}: statistics are not tabulated")
+    conditions = conditions_of(row)
     found = values.get(name)
     if not found:
         raise ResultsError(f"{report['name']}: row {name} has no figure in the run"
                            + f" ({said})" * bool(said))
     samples = [None] if not row.get("samples") else list(range(1, row["samples"] + 1))
     corners = corners_of(config, row)
-    wanted = {(corner, sample) for corner in corners for sample in samples}
-    extra = sorted(f"{corner} sample {sample}" if sample else corner
-                   for corner, sample in set(found) - wanted)
+    wanted = {(corner, sample, conditions) for corner in corners for sample in samples}
+    extra = sorted(" ".join(filter(None, (corner, f"sample {sample}" if sample else "", at)))
+                   for corner, sample, at in set(found) - wanted)
     if extra:
         raise ResultsError(f"{report['name']}: row {name} has figures at {', '.join(extra)}, "
                            f"which the configuration does not give it")
@@ -300,8 +311,9 @@ def figures_of(report, values, netlists, config, row, said=""):
     for corner in corners:
         table[corner] = []
         for sample in samples:
-            point = found.get((corner, sample))
-            where = corner + (f" sample {sample}" if sample else "")
+            point = found.get((corner, sample, conditions))
+            where = " ".join(filter(None, (corner, f"sample {sample}" if sample else "",
+                                           conditions)))
             if not point:
                 raise ResultsError(f"{report['name']}: row {name} has no figure at {where}")
             units = {unit for _, unit in point}
@@ -321,6 +333,14 @@ def figures_of(report, values, netlists, config, row, said=""):
         raise ResultsError(f"{report['name']}: row {name}: the report's figure {figure!r} is not "
                            f"the worst of its value table ({worst:.6g})")
     return table, schematic
+
+
+def conditions_of(row):
+    """The conditions a row is run at, as the value table writes them: 'ibias=125.5u', or ''."""
+    at = row.get("at") or {}
+    if not isinstance(at, dict):
+        raise ResultsError(f"row {row['name']}: its conditions (at) are not a table")
+    return " ".join(f"{key}={value}" for key, value in at.items())
 
 
 def worst_key(row, value):
@@ -470,7 +490,8 @@ def table(reports, root, run):
             status.insert(0, f"{row['samples']} samples")
         cells = [cell(row, per_corner[corner]) if corner in per_corner else "not run"
                  for corner in corners]
-        lines.append(f"| {row['name']} | {limit_text(row)} | {source} | " + " | ".join(cells)
+        label = row["name"] + (f" ({conditions_of(row)})" if row.get("at") else "")
+        lines.append(f"| {label} | {limit_text(row)} | {source} | " + " | ".join(cells)
                      + f" | {', '.join(status)} |")
     lines += ["", wrap("Each corner gives the figure and, in parentheses, its margin to the limit "
                        "in the row's unit (negative where the limit is missed). A row with mismatch "

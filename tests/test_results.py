@@ -138,20 +138,49 @@ def drop_line(path, text):
     path.write_text("".join(kept))
 
 
-def test_missing_corner_figure_fails(case, capsys):
-    drop_line(case / "runs/tansy/spec/values.csv", "full_scale,ff_cold,")
-    fails(case, capsys, "row full_scale has no figure at ff_cold")
-
-
-def test_missing_sample_fails(case, capsys):
-    drop_line(case / "runs/tansy/spec/values.csv", "dnl,ss_hot sample 2,")
-    fails(case, capsys, "row dnl has no figure at ss_hot sample 2")
-
-
-def test_garbled_value_fails(case, capsys):
+def replace_in_values(case, old, new):
     path = case / "runs/tansy/spec/values.csv"
-    path.write_text(path.read_text().replace("glitch,tt,0.83,", "glitch,tt,nan,"))
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+@pytest.mark.parametrize("line, says", [
+    ("full_scale,ff_cold,", "row full_scale has no figure at ff_cold"),
+    ("dnl,ss_hot sample 2,", "row dnl has no figure at ss_hot sample 2"),
+    ("full_scale_2ma,ss_hot ibias=125.5u,",
+     "row full_scale_2ma has no figure at ss_hot ibias=125.5u"),
+])
+def test_missing_figure_fails(case, capsys, line, says):
+    drop_line(case / "runs/tansy/spec/values.csv", line)
+    fails(case, capsys, says)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("glitch,tt,0.83,", "glitch,tt,nan,"),
+    ("tt ibias=125.5u,", "tt ibias=,"),
+])
+def test_garbled_value_or_conditions_fail(case, capsys, old, new):
+    replace_in_values(case, old, new)
     fails(case, capsys, "is not a corner and a number")
+
+
+def test_row_under_conditions_is_labelled_and_keeps_its_corners(capsys):
+    _, out, _ = generate(CASE, capsys)
+    table = rows_of(out)
+    row = table["full_scale_2ma (ibias=125.5u)"]
+    assert row[1:6] == ["at least 1.96, at most 2.04 mA", "transistors, extracted array",
+                        "2.004 (+0.0364)", "1.972 (+0.0116)", "not run"]
+    assert row[-1] == "met"
+
+
+@pytest.mark.parametrize("written, says", [
+    ("tt ibias=200u", "row full_scale_2ma has figures at tt ibias=200u"),
+    ("tt", "row full_scale_2ma has figures at tt,"),
+])
+def test_figure_under_other_conditions_fails(case, capsys, written, says):
+    replace_in_values(case, "full_scale_2ma,tt ibias=125.5u,", f"full_scale_2ma,{written},")
+    fails(case, capsys, says)
 
 
 def test_missing_value_table_fails(case, capsys):

@@ -83,3 +83,12 @@ unit = "ns"
 stretch = true
 corners = ["ss_hot"]
 reason = "the specification asks for settling at the slow corner, hot"
+
+[[spec]]
+name = "full_scale_2ma"
+figure = "convert.fs_ma"
+min = 1.96
+max = 2.04
+unit = "mA"
+corners = ["tt", "ss_hot"]
+at = { ibias = "125.5u" }

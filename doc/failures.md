@@ -111,7 +111,7 @@ Each failure met while building tansy-steer, with its cause and the fix that wen
 | With VLO taken from a diode copy of the VLO drop, the crossing bench read 80.84 % at ff_cold against 82.53 % | the copy was fed 31.4 uA from the start, so its node came down from VDDA in about 10 ns and VLO was still 80 mV high when the latches switched | the copy carries 200 uA for the first 2 ns: 82.60 % |
 | In the EN cycle at ff_cold the output overshot by 19 % 30 ns after EN rose and took 647 ns to settle within 0.5 LSB (429 ns at ss_hot) | the start boost feeds 2.3 mA into VBC at ff_cold against 1 mA at ss_hot, and VBN passes its level by 50 mV before the detector trips and the charge on VBC is spent | not fixed: the restart is within the 1000 ns of the enable row at both corners; a detector that trips lower at the fast corner, or a boost current set from IBIAS, would cut the tail |
 | In the clean-clone run of bb5552b the dnl deck stopped in its operating point at tt and ff_cold, sample 1 (transient op: singular matrix at the internal node of XRCV, the bias's 100 kohm rhigh), and ss_cold sample 2 fell back to the 2 us transient op on each of XSPICE's operating-point passes (26 passes in 66 minutes) | with EN high the switch XMCV is open, so the far end of XRCV hung on its drain with no other path | the resistor now sits below the switch (XMCV drain on VLB, XRCV from its source to VSS): tt and ff_cold sample 1 then converged by gmin stepping in hand runs of the failed decks; ss_cold sample 2 still fell back to the transient op twice in the first 5 minutes of a hand run, and its singular node there is an LSB unit's drain link (L13) |
-| The landing's run of 5f5822a failed the same way at ss_cold sample 2 (42 transient operating points, then `Too many iterations without convergence`). In hand runs of that deck's operating point alone, direct, gmin and source stepping failed with KLU whatever the options (`gmin`, `itl1`, `gminsteps`, `srcsteps`, `rshunt` 1e10 and 1e12, a `.nodeset` on VBN, VBC and VLO), and the singular node moved between latch and steering-cell internal nodes | the operating point solved without the fixture's `.ic` lines (in 8 s) and with the sparse solver (in 35 s, but 4.4 times slower a time point), so the `.ic` rows on the 120 latch nodes left the KLU matrix singular at this draw; after each transient fallback the next pass's direct iteration failed again, and XSPICE repeated the pass | each master's M is pulled to VSS through 1 kohm that fades out over the first 1 ns (a B source in the fixture) instead of `.ic`: the deck's operating point solved by gmin stepping in 7 s with every latch at code 0 (M 5e-12 V, MB 3 V, S 3 V, SB 3e-12 V) |
+| The project's CI run of 5f5822a failed the same way at ss_cold sample 2 (42 transient operating points, then `Too many iterations without convergence`). In hand runs of that deck's operating point alone, direct, gmin and source stepping failed with KLU whatever the options (`gmin`, `itl1`, `gminsteps`, `srcsteps`, `rshunt` 1e10 and 1e12, a `.nodeset` on VBN, VBC and VLO), and the singular node moved between latch and steering-cell internal nodes | the operating point solved without the fixture's `.ic` lines (in 8 s) and with the sparse solver (in 35 s, but 4.4 times slower a time point), so the `.ic` rows on the 120 latch nodes left the KLU matrix singular at this draw; after each transient fallback the next pass's direct iteration failed again, and XSPICE repeated the pass | each master's M is pulled to VSS through 1 kohm that fades out over the first 1 ns (a B source in the fixture) instead of `.ic`: the deck's operating point solved by gmin stepping in 7 s with every latch at code 0 (M 5e-12 V, MB 3 V, S 3 V, SB 3e-12 V); `signoff sim signoff/tansy.toml dnl --samples 2` at the four corners (2026-12-25) then read all 8 values, 0.025 to 0.059 LSB, with the operating point of ss_cold sample 1 and ff_cold sample 2 each taken once from the transient fallback; convert at tt read 0.0116 LSB and 4.0033 mA, and at 125.5 uA 0.0255 LSB and 2.0036 mA (0.025 LSB and 2.0036 mA in the clean-clone run of bb5552b) |
 
 ## Supply rejection operating point off its code
 

@@ -219,6 +219,38 @@ was not taken, for three reasons:
   resolved. With Newton and stepping tried first, the same ramp left an operating point of all
   zeros and the run stopped.
 
+## Clean-clone run of commit 94254f0 (the modes, latches held without .ic)
+
+`.ci/run` on a fresh clone of commit 94254f0 beside ../shared, with an empty HOME, on 2026-12-25 on
+this 8-core machine: exit 0 after 3323 s (55 minutes), within the 80-minute cap. One dnl run of a
+hand check (ff_cold, sample 2) shared the machine for the first 20 minutes. latch_drv, src_array,
+steer_lsb and steer_msb ended SIGNOFF PASS; tansy ended SIGNOFF OPEN with 24 of 24 spec items and
+its three faults caught, open only on the circuit spur gap (6.34 dB at ss_hot, pending). All 8 dnl runs
+gave a value; ss_cold sample 1 and ff_cold sample 2 each took their operating point once from the
+transient fallback, and signoff notes it. The 88 runs summed 352.3 core-minutes, within the
+450-minute cap and above the aim of 190 (pending row ci_time)
+(`python3 benches/wall_times.py ../tansy-ci/build/signoff`):
+
+| bench | core-minutes |
+|---|---|
+| dnl (8 runs) | 168.1 |
+| startup (4) | 57.2 |
+| sfdr (4) | 44.3 |
+| lsb_slave_load fault (8 model runs) | 20.0 |
+| convert (8: 4 mA and 2 mA) | 19.6 |
+| model (8) | 15.4 |
+| glitch (4) | 10.7 |
+| standby (4) | 5.1 |
+| crossing of latch_drv, settle, swapped_msb_outputs, flow, blk_vdda_ramp, q2_map_slip | 11.3 |
+| DRC, LVS, extraction and the rest | 0.7 |
+| all | 352.3 |
+
+The project's CI on commit 5f5822a (bb5552b with the hold resistor below its switch and the
+records of that run) failed after 7027 s: dnl at ss_cold, sample 2 again repeated the transient
+operating point until it stopped. The fixture's `.ic` rows were the cause at that draw
+(doc/failures.md): commit 94254f0 holds each latch master through a 1 kohm that fades out over
+the first nanosecond instead.
+
 ## Clean-clone run of commit bb5552b (the modes)
 
 `.ci/run` on a fresh clone of commit bb5552b beside ../shared, with an empty HOME, on 2026-12-24 on
@@ -296,7 +328,7 @@ and above the aim of 190 (pending row ci_time):
 | convert (4) | 10.4 |
 | crossing of latch_drv (4) | 3.9 |
 | settle, blk_vdda_ramp, flow, swapped_msb_outputs | 9.1 |
-| DRC, LVS, extraction and the rest | 0.5 |
+| DRC, LVS, extraction and the rest | 0.7 |
 | all | 314.1 |
 
 Against the run of fbc8935 (297.2 core-minutes, schematic switching core), the drawn core added
