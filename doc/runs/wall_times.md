@@ -245,6 +245,12 @@ transient fallback, and signoff notes it. The 88 runs summed 352.3 core-minutes,
 | DRC, LVS, extraction and the rest | 0.7 |
 | all | 352.3 |
 
+A second clean-clone run, of commit c0214eb (the same decks, with the results tables refilled and
+doc/results.py extended), on 2026-12-25 on this machine with no other simulation on it: exit 0
+after 3120 s (52 minutes), the same verdicts and the same figures, 325.5 core-minutes (dnl 144.8,
+startup 51.5, sfdr 45.5, convert 20.4, lsb_slave_load fault 20.2, model 12.7). The same two dnl
+runs took their operating point once from the transient fallback.
+
 The project's CI on commit 5f5822a (bb5552b with the hold resistor below its switch and the
 records of that run) failed after 7027 s: dnl at ss_cold, sample 2 again repeated the transient
 operating point until it stopped. The fixture's `.ic` rows were the cause at that draw
