@@ -22,10 +22,9 @@ plots: layout-plot steer-plot latch-plot
 
 # the results table of the datasheet and the README from the reports of one signoff run of
 # each configuration
-RESULTS_REPORTS = $(foreach config,$(CONFIGS),$(dir $(PLOTS_ROOT))$(basename $(notdir $(config)))/report.json)
 results:
-	$(PYTHON) doc/results.py $(RESULTS_REPORTS) --root $(RESULTS_ROOT) --run "$(PLOTS_RUN)" --fill doc/datasheet.md
-	$(PYTHON) doc/results.py $(RESULTS_REPORTS) --root $(RESULTS_ROOT) --run "$(PLOTS_RUN)" --fill README.md
+	$(PYTHON) doc/results.py $(foreach config,$(CONFIGS),$(dir $(PLOTS_ROOT))$(basename $(notdir $(config)))/report.json) \
+	  --root $(RESULTS_ROOT) --run "$(PLOTS_RUN)" --fill doc/datasheet.md --fill README.md
 
 # .ac from VDDA and VDD at codes 0, 128 and 255, resistor mismatch sample 1, outside CI
 SUPPLY_CORNERS ?= tt

@@ -522,15 +522,18 @@ def wrap(text, indent=""):
     return textwrap.fill(text, width=100, subsequent_indent=indent, break_on_hyphens=False)
 
 
-def fill(path, text):
-    """Put the block between the datasheet's markers."""
-    document = Path(path).read_text()
+def filled(path, text):
+    """A document's text with the block between its results markers."""
+    try:
+        document = Path(path).read_text()
+    except OSError as error:
+        raise ResultsError(f"{path}: {error}") from None
     if document.count(BEGIN) != 1 or document.count(END) != 1 or \
             document.index(BEGIN) > document.index(END):
         raise ResultsError(f"{path}: no single pair of lines '{BEGIN}' and '{END}'")
     head, rest = document.split(BEGIN)
     _, tail = rest.split(END)
-    Path(path).write_text(f"{head}{BEGIN}\n{text}{END}{tail}")
+    return f"{head}{BEGIN}\n{text}{END}{tail}"
 
 
 def main(argv=None):
@@ -538,17 +541,20 @@ def main(argv=None):
     parser.add_argument("reports", nargs="+", help="report.json of each signoff run")
     parser.add_argument("--run", required=True, help="the run, as the table names it")
     parser.add_argument("--root", default=str(ROOT), help="project root with signoff/NAME.toml")
-    parser.add_argument("--fill", help="a document whose results markers take the table")
+    parser.add_argument("--fill", action="append", default=[],
+                        help="a document whose results markers take the table (repeatable; "
+                             "no document is written unless every one has its markers)")
     args = parser.parse_args(argv)
     if not args.run.strip():
         print("results: --run must name the run", file=sys.stderr)
         return 1
     try:
         text = table(args.reports, Path(args.root), args.run.strip())
-        if args.fill:
-            fill(args.fill, text)
-            print(f"results: wrote the table into {args.fill}", file=sys.stderr, flush=True)
-        else:
+        documents = {path: filled(path, text) for path in args.fill}
+        for path, document in documents.items():
+            Path(path).write_text(document)
+            print(f"results: wrote the table into {path}", file=sys.stderr, flush=True)
+        if not args.fill:
             sys.stdout.write(text)
     except ResultsError as error:
         print(f"results: {error}", file=sys.stderr, flush=True)

@@ -239,6 +239,23 @@ def test_fill_without_markers_fails(tmp_path, capsys):
     assert "no single pair of lines" in capsys.readouterr().err
 
 
+def test_fill_takes_two_documents_or_neither(tmp_path, capsys):
+    first, second = tmp_path / "datasheet.md", tmp_path / "README.md"
+    for document in (first, second):
+        document.write_text(f"{results.BEGIN}\nold table\n{results.END}\n")
+    arguments = [*reports(CASE), "--root", str(CASE), "--run", RUN]
+    assert results.main([*arguments, "--fill", str(first), "--fill", str(second)]) == 0
+    assert first.read_text() == second.read_text()
+    assert "| dnl |" in second.read_text()
+
+    # one document without its markers: the other is left as it was
+    first.write_text(f"{results.BEGIN}\nold table\n{results.END}\n")
+    second.write_text("# no markers\n")
+    assert results.main([*arguments, "--fill", str(first), "--fill", str(second)]) == 1
+    assert "old table" in first.read_text()
+    assert "no single pair of lines" in capsys.readouterr().err
+
+
 def test_command_line_exits_1_on_a_missing_report(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "doc" / "results.py"),
                              str(tmp_path / "report.json"), "--root", str(CASE), "--run", RUN],
