@@ -28,17 +28,20 @@ RSRC_FMT stim_fmt fmt 50
 xdut d0 d1 d2 d3 d4 d5 d6 d7 fmt clk en ibias outp outn vterm vdd vdda vss tansy
 
 * latch states at the operating point
-* A master is opaque while CLK is low at t = 0, and the operating point otherwise finds it at
-* its metastable balance with both switch gates at VDDA; the latches then resolve about 10 ns
-* later, and the kick to VBN takes about 200 ns to recover (0.16 % of gain at ss_hot). A
-* .nodeset is only a first guess and still lands on the balance.
-* Each master's M is pulled to VSS through 1 kohm that fades to nothing over the first 1 ns,
-* so every latch starts holding code 0, as the logic's outputs do, and the slave (transparent
-* while CLK is low) follows. The 1 kohm outweighs the master's pull-up, so no other state
-* solves the operating point. This replaces .ic on the four latch nodes: with KLU, the .ic
-* rows left the operating point at ss_cold, mismatch sample 2 (seed 2), unsolved by direct,
-* gmin and source stepping, and its 2 us transient fallback repeated 42 times before the run
-* stopped; held this way it solved by gmin stepping in 7 s.
+* A master is opaque while CLK is low at t = 0, and the operating point otherwise finds it at its
+* metastable balance with both switch gates at VDDA; the latches then resolve about 10 ns later,
+* and the kick to VBN takes about 200 ns to recover (0.16 % of gain at ss_hot). A .nodeset is
+* only a first guess and still lands on the balance.
+* Each master's M is pulled to VSS through 1 kohm that fades to nothing over the first 1 ns, so
+* every latch starts holding code 0, as the logic's outputs do, and the slave (transparent while
+* CLK is low) follows. 1 kohm because the master's 0.5/0.6 um pull-up would need 3 mA to hold M
+* at VDDA against it, so no other state solves the operating point. Like .ic, the hold only sets
+* the starting state: it is a bench element, not part of the IP, and from 1 ns on it carries no
+* current and adds no conductance (its factor is exactly 0), before the first CLK edge (1.95 ns
+* in the standby deck, 19.95 ns in the others). This replaces .ic on the four latch nodes: with
+* KLU, the .ic rows left the operating point at ss_cold, mismatch sample 2 (seed 2), unsolved by
+* direct, gmin and source stepping, and its 2 us transient fallback repeated 42 times before the
+* run stopped; held this way it solved by gmin stepping in 7 s.
 BHOLD_xlm0 xdut.xcore.xlm0.m 0 I = v(xdut.xcore.xlm0.m) * 1m * (1 - min(time / 1n, 1))
 BHOLD_xlm1 xdut.xcore.xlm1.m 0 I = v(xdut.xcore.xlm1.m) * 1m * (1 - min(time / 1n, 1))
 BHOLD_xlm2 xdut.xcore.xlm2.m 0 I = v(xdut.xcore.xlm2.m) * 1m * (1 - min(time / 1n, 1))

@@ -195,6 +195,10 @@ short decks (clk_drv alone, one latch_drv behind it) and by rerunning the placem
        latches with ``.ic``, convert took the 250 ps trap settings (3.1 times faster), dnl trap
        with ``xtrtol`` 20 at 50 ps (1.7 times), and sfdr trap (1.6 times); startup and glitch
        missed the agreement and keep gear. The measured sum is in the pending row ``ci_time``.
+       The ``.ic`` rows later left the KLU operating point of dnl at ss_cold, sample 2 unsolved
+       (the run of bb5552b and the project's CI of 5f5822a stopped there); since 94254f0 the
+       fixture holds each master through a 1 kohm that fades out in the first nanosecond, and
+       the clean-clone runs of 94254f0 and c0214eb read all 8 dnl values.
    * - R15
      - The CLK-to-crossing budget of 0.8 ns at ss_hot was tighter than needed and paid from
        setup margin: clk_drv alone takes 0.84 ns there.

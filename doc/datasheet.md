@@ -328,7 +328,9 @@ SIGNOFF OPEN tansy (not signed off): 3 passed; open: goals; not applicable: logi
 ```
 <!-- results: end -->
 
-The glitch bench also reads the dip of the switches' common-source node (21.4 to 48.7 mV against
+These figures come from the same clean-clone run of 94254f0 (transistors with the extracted array
+and switching core; the inl percentile from the model). The glitch bench also reads the dip of
+the switches' common-source node (21.4 to 48.7 mV against
 the plan's 100 mV) and its rise while both switches conduct (47.5 to 78.7 mV), the least cascode
 V_DS (0.47 V at ss_hot, 0.48 to 1.20 V elsewhere) and the time constant of the tail after the
 127-to-128 step (89 to 137 ps). The settle bench reads 35.2 mV of VLO ripple at ss_hot with codes
@@ -351,7 +353,8 @@ crossings, latch timing, the array) are kept with the runs that made them.
 ## Power by supply
 
 The sfdr bench reads each supply's mean current over the full-scale tone near fs/10 (128 periods,
-transistors with the extracted array). The power row is judged at tt, limit 35 mW.
+transistors with the extracted array and switching core, clean-clone run of 94254f0). The power
+row is judged at tt, limit 35 mW.
 
 | supply | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
