@@ -329,14 +329,13 @@ SIGNOFF OPEN tansy (not signed off): 3 passed; open: goals; not applicable: logi
 <!-- results: end -->
 
 These figures come from the same clean-clone run of 94254f0 (transistors with the extracted array
-and switching core; the inl percentile from the model). The glitch bench also reads the dip of
-the switches' common-source node (21.4 to 48.7 mV against
-the plan's 100 mV) and its rise while both switches conduct (47.5 to 78.7 mV), the least cascode
-V_DS (0.47 V at ss_hot, 0.48 to 1.20 V elsewhere) and the time constant of the tail after the
-127-to-128 step (89 to 137 ps). The settle bench reads 35.2 mV of VLO ripple at ss_hot with codes
-0 and 255 every period, above the plan's 30 mV. The INL of the dnl record is 0.037 to 0.054 LSB at
-every corner and sample; the inl row stands on the model, whose 1000 draws give 0.081 to 0.112 LSB
-at the 99th percentile.
+and switching core; the inl percentile from the model). The glitch bench also reads the dip of the
+switches' common-source node (21.4 to 48.7 mV against the plan's 100 mV) and its rise while both
+switches conduct (47.5 to 78.7 mV), the least cascode V_DS (0.47 V at ss_hot, 0.48 to 1.20 V
+elsewhere) and the time constant of the tail after the 127-to-128 step (89 to 137 ps). The settle
+bench reads 35.2 mV of VLO ripple at ss_hot with codes 0 and 255 every period, above the plan's 30
+mV. The INL of the dnl record is 0.037 to 0.054 LSB at every corner and sample; the inl row stands
+on the model, whose 1000 draws give 0.081 to 0.112 LSB at the 99th percentile.
 
 With the switching core drawn, the largest circuit spur near fs/10 (the spectrum less the ideal
 record's) is -75.7 to -86.8 dBc, well below the plan's -65 dBc, but the model no longer tracks it

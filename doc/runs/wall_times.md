@@ -251,6 +251,11 @@ after 3120 s (52 minutes), the same verdicts and the same figures, 325.5 core-mi
 startup 51.5, sfdr 45.5, convert 20.4, lsb_slave_load fault 20.2, model 12.7). The same two dnl
 runs took their operating point once from the transient fallback.
 
+A third, of commit 0757250 (comments in the fixture and documents changed, the decks otherwise
+the same), on 2026-12-25 with no other simulation on the machine: exit 0 after 3170 s (53
+minutes), the same verdicts and the same value tables, 336.4 core-minutes (dnl 152.2, startup
+50.2, sfdr 49.0, convert 20.7, lsb_slave_load fault 18.6, model 14.2).
+
 The project's CI on commit 5f5822a (bb5552b with the hold resistor below its switch and the
 records of that run) failed after 7027 s: dnl at ss_cold, sample 2 again repeated the transient
 operating point until it stopped. The fixture's `.ic` rows were the cause at that draw
